@@ -1,0 +1,141 @@
+* res_coef: resonator coefficients and signs from a differential input step with fixed DAC bits
+
+.include $ROOT/cells/res1.spice
+.include $ROOT/cells/res2.spice
+
+.param tper=50n t0=205.4n tr=0.2n
+
+* supplies, references and bias
+Vdda vdda 0 {vdd}
+Vddd vddd 0 {vdd}
+Vrp vrp_s 0 1.3
+Rrp vrp_s vrefp 5
+Crp vrefp 0 1n
+Vrn vrn_s 0 0.5
+Rrn vrn_s vrefn 5
+Crn vrefn 0 1n
+Vcm vcm_s 0 0.9
+Rcm vcm_s vcm 5
+Ccm vcm 0 1n
+Vpd pd 0 0
+Xbias vdda 0 pd vbn vbnc vbpc vbp bias
+
+* clock, reset and schedule
+* The schedule and reset move 0.4 ns after each rising CLK edge, as a flop's output would.
+Vclk clk_s 0 pulse(0 {vdd} 5n {tr} {tr} {tper/2-tr} {tper})
+Rclk clk_s clk 50
+Vrst rst_s 0 pwl(0 {vdd} {t0} {vdd} {t0+tr} 0)
+Vs0 s0_s 0 pulse({vdd} 0 {t0+tper} {tr} {tr} {5*tper-tr} {6*tper})
+Vs1 s1_s 0 pulse(0 {vdd} {t0+tper} {tr} {tr} {tper-tr} {6*tper})
+Vs2 s2_s 0 pulse(0 {vdd} {t0+2*tper} {tr} {tr} {tper-tr} {6*tper})
+Vs3 s3_s 0 pulse(0 {vdd} {t0+3*tper} {tr} {tr} {tper-tr} {6*tper})
+Vs4 s4_s 0 pulse(0 {vdd} {t0+4*tper} {tr} {tr} {tper-tr} {6*tper})
+Vs5 s5_s 0 pulse(0 {vdd} {t0+5*tper} {tr} {tr} {tper-tr} {6*tper})
+Rrst rst_s rst 500
+Rs0 s0_s s0 500
+Rs1 s1_s s1 500
+Rs2 s2_s s2 500
+Rs3 s3_s s3 500
+Rs4 s4_s s4 500
+Rs5 s5_s s5 500
+Xclk vddd 0 clk rst s0 s1 s2 s3 s4 s5 p1 p1b p2 p2b strb la lb
++ p1e p1eb sa sab sb sbb dpa dpab dpb dpbb i0 i0b i1 i1b i2 i2b u0 u0b u1 u1b u2 u2b rs clkgen
+
+* DAC bits held: path A high (d = +1), path B low (d = -1)
+Vda da_s 0 {vdd}
+Vdab dab_s 0 0
+Vdb db_s 0 0
+Vdbb dbb_s 0 {vdd}
+Rda da_s da 500
+Rdab dab_s dab 500
+Rdb db_s db 500
+Rdbb dbb_s dbb 500
+
+* input: zero, then +0.2 V differential from the middle of p2 of period 6
+Vip vip_s 0 pwl(0 0.9 {t0+6*tper+30n} 0.9 {t0+6*tper+31n} 1.0)
+Vin vin_s 0 pwl(0 0.9 {t0+6*tper+30n} 0.9 {t0+6*tper+31n} 0.8)
+Rip vip_s vinp 50
+Rin vin_s vinn 50
+
+* resonators, the second fed straight from the first
+Xr1 vdda 0 vinp vinn o1p o1n vrefp vrefn vcm vbn vbnc vbpc vbp p1 p1b p2 p2b
++ p1e p1eb sa sab sb sbb dpa dpab dpb dpbb i0 i0b i1 i1b i2 i2b u0 u0b u1 u1b u2 u2b rs
++ da dab db dbb res1
+Xr2 vdda 0 o1p o1n o2p o2n vrefp vrefn vcm vbn vbnc vbpc vbp p1 p1b p2 p2b
++ p1e p1eb sa sab sb sbb dpa dpab dpb dpbb i0 i0b i1 i1b i2 i2b u0 u0b u1 u1b u2 u2b rs
++ da dab db dbb res2
+* comparator input
+Cl2p o2p 0 20f
+Cl2n o2n 0 20f
+
+Bv1 v1d 0 v=v(o1p)-v(o1n)
+Bv2 v2d 0 v=v(o2p)-v(o2n)
+
+.tran 0.1n 1.6u
+.control
+save v1d v2d o1p o1n o2p o2n
+run
+let t0 = 205.4e-9
+let nn = 26
+let i = 0
+let a1 = 0
+let a2 = 0
+let b1 = 0
+let b2 = 0
+let sd = 0
+let cd = 0
+let si = 0
+let ci = 0
+let sxx = 0
+let sxd = 0
+let sdd = 0
+let sxr = 0
+let sdr = 0
+while i < nn
+  let tt = t0 + (i + 1) * 50e-9 - 2e-9
+  meas tran m1 find v(v1d) at=$&tt
+  meas tran m2 find v(v2d) at=$&tt
+  meas tran mc find v(o1p) at=$&tt
+  let d = 1
+  if i % 2 = 0
+    let d = -1
+  end
+  let x = 0
+  if i >= 8
+    let x = 0.2
+  end
+  echo "n $&i v1 $&m1 v2 $&m2 cm1 $&mc"
+  if i >= 2
+    let r1 = m1 + a2
+    let r2 = m2 + b2
+    if i < 8
+      let sd = sd - r1 / (0.8 * d)
+      let cd = cd + 1
+    else
+      let si = si + r1
+      let ci = ci + 1
+    end
+    let sxx = sxx + a2 * a2
+    let sxd = sxd + a2 * 0.8 * d
+    let sdd = sdd + 0.64
+    let sxr = sxr + a2 * r2
+    let sdr = sdr + 0.8 * d * r2
+  end
+  let a2 = a1
+  let a1 = m1
+  let b2 = b1
+  let b1 = m2
+  let i = i + 1
+end
+let k1_dac = sd / cd
+let k1_in = (si / ci + k1_dac * 0.8 * 0) / 0.2
+* input terms after the step alternate d = +1 and -1 equally, so the DAC part cancels in the mean
+let det = sxx * sdd - sxd * sxd
+let k2_in = (sxr * sdd - sdr * sxd) / det
+let k2_dac = -(sxx * sdr - sxd * sxr) / det
+echo "k1_in = $&k1_in"
+echo "k1_dac = $&k1_dac"
+echo "k2_in = $&k2_in"
+echo "k2_dac = $&k2_dac"
+.endc
+.end
