@@ -22,6 +22,7 @@ TONE_BIN = 65
 OUTPUTS = 320
 DROPPED = 64
 RECORD = 256
+# currents of 0 V probes, positive into the macro
 COLUMNS = ["clk", "pd", "dout", "i_vdda", "i_vddd", "i_vrefp", "i_vrefn", "i_vcm"]
 REFERENCE_VOLTS = {"i_vrefp": 1.3, "i_vrefn": 0.5, "i_vcm": 0.9}
 
@@ -75,7 +76,7 @@ def mean_power_mw(time, current, volts, start, stop):
     if np.count_nonzero(inside) < 10:
         raise PostError("too few points for a power average")
     average = np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0])
-    return -average * volts * 1e3
+    return average * volts * 1e3
 
 
 def log_figures(log_text):
@@ -164,10 +165,6 @@ def main():
     print(f"mosfets = {mosfets}")
     print(f"timepoints_per_period = {cost['timepoints'] / periods:.1f}")
     print(f"cpu_minutes = {cost['cpu_s'] / 60:.2f}")
-
-    if os.environ.get("TATRA_PLOT"):
-        from benches.plot_spectrum import plot
-        plot(samples, FS_HZ, TONE_BIN, os.environ["TATRA_PLOT"], "Whole loop, transistors, typical")
 
 
 if __name__ == "__main__":

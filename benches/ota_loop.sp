@@ -34,10 +34,10 @@ Cw_vgn vgn VSS {cpar}
 XClp yp VSS sky130_fd_pr__cap_mim_m3_1 w={sqrt(cload/2e-15)-0.15} l={sqrt(cload/2e-15)-0.15}
 XCln yn VSS sky130_fd_pr__cap_mim_m3_1 w={sqrt(cload/2e-15)-0.15} l={sqrt(cload/2e-15)-0.15}
 
-* DC paths
+* DC paths: the servo gives the CMFB line the DC level that the switched capacitors settle to
 Ldcp yp vgn 1e9
 Ldcn yn vgp 1e9
-Bservo servo VSS v=v(VBN)+20*((v(yp)+v(yn))/2-v(VCM))
+Bservo servo VSS v=v(VBN)+(v(yp)+v(yn))/2-v(VCM)
 Lservo servo cmfb 1e9
 .ends loop_case
 
@@ -66,10 +66,10 @@ Cw_vgn vgn VSS {cpar}
 XClp yp VSS sky130_fd_pr__cap_mim_m3_1 w={sqrt(cload/2e-15)-0.15} l={sqrt(cload/2e-15)-0.15}
 XCln yn VSS sky130_fd_pr__cap_mim_m3_1 w={sqrt(cload/2e-15)-0.15} l={sqrt(cload/2e-15)-0.15}
 
-* DC paths
+* DC paths: the servo gives the CMFB line the DC level that the switched capacitors settle to
 Ldcp yp vgn 1e9
 Ldcn yn vgp 1e9
-Bservo servo VSS v=v(VBN)+20*((v(yp)+v(yn))/2-v(VCM))
+Bservo servo VSS v=v(VBN)+(v(yp)+v(yn))/2-v(VCM)
 Lservo servo xota.cmfb 1e9
 .ends loop_cell
 

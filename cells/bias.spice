@@ -11,9 +11,9 @@ XP2 VBN VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.
 
 * cascode lines
 XP3 VBNC VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 20 uA
-XN3 VBNC VBNC VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ narrow diode puts VBNC near 1.15 V, 0.3 V on the OTA sinks
+XN3 VBNC VBNC VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ narrow diode puts VBNC near 1.1 V, 0.25 V on the OTA sinks
 XN4 VBPC VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.8 l=0.5 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ 20 uA
-XP4 VBPC VBPC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.75 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt like the OTA cascode, narrow for 0.3 V on the top sources
+XP4 VBPC VBPC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.5 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ lvt like the OTA cascode, narrow for 0.35 V on the top sources
 
 * start-up
 XS0 kick PD VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak pull-up, under 1 uA once running

@@ -10,23 +10,27 @@ Xcmfb VDDA VSSA OUTP OUTN cmfb VCM VBN P1 P1B P2 P2B ota_cmfb
 .subckt ota_core VDDA VSSA INP INN OUTP OUTN VBN VBNC VBPC VBP CMFB
 
 * tail and input pair
-XM0 tail VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=36 l=0.5 nf=4 ad=5.22 as=7.83 pd=37.16 ps=55.74 $ 400 uA, VBN unit x20, gm/id 9
-XM1 foldn INP tail VSSA sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ gm/id 14 for 2.8 mS, lvt keeps the tail above 0.2 V at ss
+XM0 tail VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=45 l=0.5 nf=4 ad=6.525 as=9.787 pd=46.16 ps=69.24 $ 500 uA, VBN unit x25, slews 1.8 pF at 140 V/us
+XM1 foldn INP tail VSSA sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ 3.2 mS at gm/id 13, lvt keeps the tail node above 0.2 V at ss
 XM2 foldp INN tail VSSA sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ matches XM1
 
 * top sources
-XM3 foldn VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=250 l=1 nf=10 ad=36.25 as=43.5 pd=252.9 ps=303.48 $ 500 uA, VBP unit x25, l=1 for gm/gds near 290
-XM4 foldp VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=250 l=1 nf=10 ad=36.25 as=43.5 pd=252.9 ps=303.48 $ matches XM3
+XM3 foldn VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=270 l=1 nf=10 ad=39.15 as=46.98 pd=272.9 ps=327.48 $ 540 uA, VBP unit x27, l=1 for gm/gds near 290
+XM4 foldp VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=270 l=1 nf=10 ad=39.15 as=46.98 pd=272.9 ps=327.48 $ matches XM3
 
 * cascodes
-XM5 OUTN VBPC foldn VDDA sky130_fd_pr__pfet_01v8_lvt w=300 l=0.75 nf=10 ad=43.5 as=52.2 pd=302.9 ps=363.48 $ 300 uA at gm/id 10, lvt for 1.2 V out at ss
-XM6 OUTP VBPC foldp VDDA sky130_fd_pr__pfet_01v8_lvt w=300 l=0.75 nf=10 ad=43.5 as=52.2 pd=302.9 ps=363.48 $ matches XM5
-XM7 OUTN VBNC sinkn VSSA sky130_fd_pr__nfet_01v8 w=34 l=0.5 nf=4 ad=4.93 as=7.395 pd=35.16 ps=52.74 $ 300 uA at gm/id 10
+XM5 OUTN VBPC foldn VDDA sky130_fd_pr__pfet_01v8_lvt w=210 l=0.5 nf=10 ad=30.45 as=36.54 pd=212.9 ps=255.48 $ 290 uA at gm/id 10, lvt for 1.2 V out at ss
+XM6 OUTP VBPC foldp VDDA sky130_fd_pr__pfet_01v8_lvt w=210 l=0.5 nf=10 ad=30.45 as=36.54 pd=212.9 ps=255.48 $ matches XM5
+XM7 OUTN VBNC sinkn VSSA sky130_fd_pr__nfet_01v8 w=34 l=0.5 nf=4 ad=4.93 as=7.395 pd=35.16 ps=52.74 $ 290 uA at gm/id 10
 XM8 OUTP VBNC sinkp VSSA sky130_fd_pr__nfet_01v8 w=34 l=0.5 nf=4 ad=4.93 as=7.395 pd=35.16 ps=52.74 $ matches XM7
 
 * sinks on the CMFB line
 XM9 sinkn CMFB VSSA VSSA sky130_fd_pr__nfet_01v8 w=27 l=0.5 nf=4 ad=3.915 as=5.872 pd=28.16 ps=42.24 $ 300 uA, VBN unit x15 so the CMFB line rests near VBN
 XM10 sinkp CMFB VSSA VSSA sky130_fd_pr__nfet_01v8 w=27 l=0.5 nf=4 ad=3.915 as=5.872 pd=28.16 ps=42.24 $ matches XM9
+
+* output compensation
+XCop OUTP VSSA sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ 150 fF keeps 60 deg with only the comparator as load, beta 0.8
+XCon OUTN VSSA sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ matches XCop
 
 Cw_outp OUTP VSSA 15f
 Cw_outn OUTN VSSA 15f

@@ -1,9 +1,11 @@
 * seq as its SystemVerilog in ngspice's d_cosim (Icarus), for the long decks
-* Decks .include this file through $ROOT and never list it as a cell, because signoff fills in $ROOT
-* only in a deck and the files it includes. The model build/seq/seq.vvp comes from make seq.
+* The subcircuit shares its name and ports with the kit-cell view build/seq/seq_hd.spice, so a deck
+* picks the view by the file it includes. Decks .include this file through $ROOT and never list it
+* as a cell, because signoff fills in $ROOT only in a deck and the files it includes. The model
+* build/seq/seq.vvp comes from make seq.
 * VDDD and VSSD are not used: the outputs swing from ground to the corner's vdd.
 
-.subckt seq_cosim VDDD VSSD CLK PD RST_INT DVALID S0 S1 S2 S3 S4 S5
+.subckt seq VDDD VSSD CLK PD RST_INT DVALID S0 S1 S2 S3 S4 S5
 
 * Input thresholds
 * The bridge delay stands for a kit flop's clock-to-output time.
@@ -26,4 +28,4 @@ Rs3     s3_o     S3      500  $ same
 Rs4     s4_o     S4      500  $ same
 Rs5     s5_o     S5      500  $ same
 
-.ends seq_cosim
+.ends seq

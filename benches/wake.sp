@@ -1,0 +1,69 @@
+* wake: power-down release to data-valid, and the bias error at data-valid
+.include $ROOT/cells/tatra_top.spice
+.include $ROOT/build/seq/seq_hd.spice
+
+* supplies
+Vdda_src vdda_src 0 pwl(0 0 100n {vdd})
+Rdda vdda_src vdda_probe 0.5
+Vprobe_a vdda_probe vdda 0
+Vddd_src vddd_src 0 pwl(0 0 100n {vdd})
+Rddd vddd_src vddd_probe 0.5
+Vprobe_d vddd_probe vddd 0
+
+* references
+* They ramp with the supplies to keep the switch junctions off during power-up.
+Vrefp_src vrefp_src 0 pwl(0 0 100n 1.3)
+Rrefp vrefp_src vrefp 10
+Vrefn_src vrefn_src 0 pwl(0 0 100n 0.5)
+Rrefn vrefn_src vrefn 10
+Vcm_src vcm_src 0 pwl(0 0 100n 0.9)
+Rcm vcm_src vcm 10
+
+* inputs at VCM
+Vin_src vin_src 0 pwl(0 0 100n 0.9)
+Rinp vin_src inp 100
+Rinn vin_src inn 100
+
+* clock and power-down
+* PD is released at 205 ns, 20 ns ahead of a rising clock edge.
+Vclk_src clk_src 0 pulse(0 {vdd} 25n 200p 200p 24.8n 50n)
+Rclk clk_src clk 50
+Vpd_src pd_src 0 pwl(0 {vdd} 205n {vdd} 205.2n 0)
+Rpd pd_src pd 1k
+
+Xtop vdda 0 vddd 0 inp inn vcm vrefp vrefn clk pd dout dvalid tatra_top
+Cl_dout dout 0 50f
+Cl_dvalid dvalid 0 50f
+
+.control
+let tstop = 3u
+let period = 50n
+save v(vddd_src) v(pd) v(dvalid) i(vprobe_a)
+tran 1n $&tstop
+
+* PD release to DVALID, at half the supply
+meas tran supply find v(vddd_src) at=150n
+let half = supply / 2
+meas tran t_release when v(pd)=$&half fall=1
+meas tran t_valid when v(dvalid)=$&half rise=1
+let wake_us = (t_valid - t_release) / 1u
+
+* bias error at DVALID
+* The VDDA current is the two OTA tails, their CMFB and the bias generator, so its average over
+* one clock period stands for the OTA bias. The period that ends at DVALID is compared with the
+* last whole period of the run at the same clock phase.
+let t_from = t_valid - period
+meas tran ia_valid avg i(vprobe_a) from=$&t_from to=$&t_valid
+let t_last = t_valid + floor((tstop - 1n - t_valid) / period) * period
+let t_first = t_last - period
+meas tran ia_final avg i(vprobe_a) from=$&t_first to=$&t_last
+let bias_error_pct = 100 * abs(ia_valid / ia_final - 1)
+let ia_valid_ma = ia_valid / 1m
+let ia_final_ma = ia_final / 1m
+
+echo "wake_us = $&wake_us"
+echo "bias_error_pct = $&bias_error_pct"
+echo "ia_valid_ma = $&ia_valid_ma"
+echo "ia_final_ma = $&ia_final_ma"
+.endc
+.end
