@@ -39,7 +39,7 @@ Rs3 s3_s s3 500
 Rs4 s4_s s4 500
 Rs5 s5_s s5 500
 Xclk vddd 0 clk rst s0 s1 s2 s3 s4 s5 p1 p1b p2 p2b strb la lb
-+ p1e p1eb sa sab sb sbb dpa dpab dpb dpbb i0 i0b i1 i1b i2 i2b u0 u0b u1 u1b u2 u2b rs clkgen
++ p1e p1eb sa sab sb sbb ta tab tb tbb dpa dpab dpb dpbb i0 i0b i1 i1b i2 i2b u0 u0b u1 u1b u2 u2b rs clkgen
 
 * DAC bits held: path A high (d = +1), path B low (d = -1)
 Vda da_s 0 {vdd}
@@ -59,10 +59,10 @@ Rin vin_s vinn 50
 
 * resonators, the second fed straight from the first
 Xr1 vdda 0 vinp vinn o1p o1n vrefp vrefn vcm vbn vbnc vbpc vbp p1 p1b p2 p2b
-+ p1e p1eb sa sab sb sbb dpa dpab dpb dpbb i0 i0b i1 i1b i2 i2b u0 u0b u1 u1b u2 u2b rs
++ p1e p1eb sa sab sb sbb ta tab tb tbb dpa dpab dpb dpbb i0 i0b i1 i1b i2 i2b u0 u0b u1 u1b u2 u2b rs
 + da dab db dbb res1
 Xr2 vdda 0 o1p o1n o2p o2n vrefp vrefn vcm vbn vbnc vbpc vbp p1 p1b p2 p2b
-+ p1e p1eb sa sab sb sbb dpa dpab dpb dpbb i0 i0b i1 i1b i2 i2b u0 u0b u1 u1b u2 u2b rs
++ p1e p1eb sa sab sb sbb ta tab tb tbb dpa dpab dpb dpbb i0 i0b i1 i1b i2 i2b u0 u0b u1 u1b u2 u2b rs
 + da dab db dbb res2
 * comparator input
 Cl2p o2p 0 20f
@@ -73,8 +73,11 @@ Bv2 v2d 0 v=v(o2p)-v(o2n)
 
 .tran 0.1n 1.6u
 .control
-save v1d v2d o1p o1n o2p o2n
+save v1d v2d
 run
+
+* Samples at the end of each p2, then a least-squares fit of each stage's two coefficients:
+* v[n] + v[n-2] = kin u[n-2] - kdac 0.8 d[n-2], with u the input (stage 1: x, stage 2: v1).
 let t0 = 205.4e-9
 let nn = 26
 let i = 0
@@ -82,10 +85,11 @@ let a1 = 0
 let a2 = 0
 let b1 = 0
 let b2 = 0
-let sd = 0
-let cd = 0
-let si = 0
-let ci = 0
+let pxx = 0
+let pxd = 0
+let pdd = 0
+let pxr = 0
+let pdr = 0
 let sxx = 0
 let sxd = 0
 let sdd = 0
@@ -95,7 +99,6 @@ while i < nn
   let tt = t0 + (i + 1) * 50e-9 - 2e-9
   meas tran m1 find v(v1d) at=$&tt
   meas tran m2 find v(v2d) at=$&tt
-  meas tran mc find v(o1p) at=$&tt
   let d = 1
   if i % 2 = 0
     let d = -1
@@ -104,17 +107,15 @@ while i < nn
   if i >= 8
     let x = 0.2
   end
-  echo "n $&i v1 $&m1 v2 $&m2 cm1 $&mc"
+  echo "sample $&i v1 $&m1 v2 $&m2"
   if i >= 2
     let r1 = m1 + a2
     let r2 = m2 + b2
-    if i < 8
-      let sd = sd - r1 / (0.8 * d)
-      let cd = cd + 1
-    else
-      let si = si + r1
-      let ci = ci + 1
-    end
+    let pxx = pxx + x * x
+    let pxd = pxd + x * 0.8 * d
+    let pdd = pdd + 0.64
+    let pxr = pxr + x * r1
+    let pdr = pdr + 0.8 * d * r1
     let sxx = sxx + a2 * a2
     let sxd = sxd + a2 * 0.8 * d
     let sdd = sdd + 0.64
@@ -127,12 +128,12 @@ while i < nn
   let b1 = m2
   let i = i + 1
 end
-let k1_dac = sd / cd
-let k1_in = (si / ci + k1_dac * 0.8 * 0) / 0.2
-* input terms after the step alternate d = +1 and -1 equally, so the DAC part cancels in the mean
-let det = sxx * sdd - sxd * sxd
-let k2_in = (sxr * sdd - sdr * sxd) / det
-let k2_dac = -(sxx * sdr - sxd * sxr) / det
+let det1 = pxx * pdd - pxd * pxd
+let k1_in = (pxr * pdd - pdr * pxd) / det1
+let k1_dac = (pxd * pxr - pxx * pdr) / det1
+let det2 = sxx * sdd - sxd * sxd
+let k2_in = (sxr * sdd - sdr * sxd) / det2
+let k2_dac = (sxd * sxr - sxx * sdr) / det2
 echo "k1_in = $&k1_in"
 echo "k1_dac = $&k1_dac"
 echo "k2_in = $&k2_in"

@@ -46,7 +46,7 @@ Rs3 s3_s s3 500
 Rs4 s4_s s4 500
 Rs5 s5_s s5 500
 Xclk vddd 0 clk rst s0 s1 s2 s3 s4 s5 p1 p1b p2 p2b strb la lb
-+ p1e p1eb sa sab sb sbb dpa dpab dpb dpbb i0 i0b i1 i1b i2 i2b u0 u0b u1 u1b u2 u2b rs clkgen
++ p1e p1eb sa sab sb sbb ta tab tb tbb dpa dpab dpb dpbb i0 i0b i1 i1b i2 i2b u0 u0b u1 u1b u2 u2b rs clkgen
 
 * DAC bits, changed only in p1 phases where their path is idle
 Vda da_s 0 pwl(0 0 {t0+2*tper+10n} 0 {t0+2*tper+10n+tr} {vdd})
@@ -66,10 +66,10 @@ Rin vin_s vinn 50
 
 * first resonator and its load, the second resonator
 Xr1 vdda 0 vinp vinn o1p o1n vrefp vrefn vcm vbn vbnc vbpc vbp p1 p1b p2 p2b
-+ p1e p1eb sa sab sb sbb dpa dpab dpb dpbb i0 i0b i1 i1b i2 i2b u0 u0b u1 u1b u2 u2b rs
++ p1e p1eb sa sab sb sbb ta tab tb tbb dpa dpab dpb dpbb i0 i0b i1 i1b i2 i2b u0 u0b u1 u1b u2 u2b rs
 + da dab db dbb res1
 Xr2 vdda 0 o1p o1n o2p o2n vrefp vrefn vcm vbn vbnc vbpc vbp p1 p1b p2 p2b
-+ p1e p1eb sa sab sb sbb dpa dpab dpb dpbb i0 i0b i1 i1b i2 i2b u0 u0b u1 u1b u2 u2b rs
++ p1e p1eb sa sab sb sbb ta tab tb tbb dpa dpab dpb dpbb i0 i0b i1 i1b i2 i2b u0 u0b u1 u1b u2 u2b rs
 + da dab db dbb res2
 Cl2p o2p 0 20f
 Cl2n o2n 0 20f
@@ -97,13 +97,5 @@ let settle_ns = (tlast - tstart) * 1e9
 let step_v = step
 echo "step_v = $&step_v"
 echo "settle_ns = $&settle_ns"
-let k = 0
-while k < 30
-  let tk = tstart + k * 1e-9
-  meas tran vk find v(v1d) at=$&tk
-  let ek = (vk - vfinal) / abs(step) * 100
-  echo "t $&k err% $&ek"
-  let k = k + 1
-end
 .endc
 .end

@@ -36,9 +36,9 @@ Cl_dout dout 0 50f
 Cl_dvalid dvalid 0 50f
 
 .control
-let tstop = 3u
+let tstop = 2.4u
 let period = 50n
-save v(vddd_src) v(pd) v(dvalid) i(vprobe_a)
+save v(vddd_src) v(pd) v(dvalid) i(vprobe_a) v(vdda) v(xtop.vbn) v(xtop.vbp)
 tran 1n $&tstop
 
 * PD release to DVALID, at half the supply
@@ -48,22 +48,37 @@ meas tran t_release when v(pd)=$&half fall=1
 meas tran t_valid when v(dvalid)=$&half rise=1
 let wake_us = (t_valid - t_release) / 1u
 
-* bias error at DVALID
-* The VDDA current is the two OTA tails, their CMFB and the bias generator, so its average over
-* one clock period stands for the OTA bias. The period that ends at DVALID is compared with the
-* last whole period of the run at the same clock phase.
+* averaging windows
+* One clock period ending at DVALID, and the last whole period of the run at the same clock phase
 let t_from = t_valid - period
-meas tran ia_valid avg i(vprobe_a) from=$&t_from to=$&t_valid
 let t_last = t_valid + floor((tstop - 1n - t_valid) / period) * period
 let t_first = t_last - period
+
+* bias error from the analog supply current
+* The VDDA current is the two OTA tails, their CMFB and the bias generator, so its average over a
+* period stands for the OTA bias. It also moves with the loop's signal swing once RST_INT falls.
+meas tran ia_valid avg i(vprobe_a) from=$&t_from to=$&t_valid
 meas tran ia_final avg i(vprobe_a) from=$&t_first to=$&t_last
 let bias_error_pct = 100 * abs(ia_valid / ia_final - 1)
 let ia_valid_ma = ia_valid / 1m
 let ia_final_ma = ia_final / 1m
 
+* bias lines
+* VBN sets the OTA tails and VBP their top sources (from VDDA). Near 1.1 mV on either line is a
+* 1% change in current at the OTA's gm/id of 8 to 9.
+let vsgp = v(vdda) - v(xtop.vbp)
+meas tran vbn_valid avg v(xtop.vbn) from=$&t_from to=$&t_valid
+meas tran vbn_final avg v(xtop.vbn) from=$&t_first to=$&t_last
+meas tran vsgp_valid avg vsgp from=$&t_from to=$&t_valid
+meas tran vsgp_final avg vsgp from=$&t_first to=$&t_last
+let vbn_error_mv = abs(vbn_valid - vbn_final) / 1m
+let vbp_error_mv = abs(vsgp_valid - vsgp_final) / 1m
+
 echo "wake_us = $&wake_us"
 echo "bias_error_pct = $&bias_error_pct"
 echo "ia_valid_ma = $&ia_valid_ma"
 echo "ia_final_ma = $&ia_final_ma"
+echo "vbn_error_mv = $&vbn_error_mv"
+echo "vbp_error_mv = $&vbp_error_mv"
 .endc
 .end

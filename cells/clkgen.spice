@@ -1,9 +1,9 @@
 * clkgen: non-overlapping phases and the pseudo-2-path switch phases
 
 * Phase bus, in port order after S5:
-*   P1 P1B P2 P2B STRB LA LB P1E P1EB SA SAB SB SBB DPA DPAB DPB DPBB I0 I0B I1 I1B I2 I2B U0 U0B U1 U1B U2 U2B RS
+*   P1 P1B P2 P2B STRB LA LB P1E P1EB SA SAB SB SBB TA TAB TB TBB DPA DPAB DPB DPBB I0 I0B I1 I1B I2 I2B U0 U0B U1 U1B U2 U2B RS
 .subckt clkgen VDDD VSSD CLK RST S0 S1 S2 S3 S4 S5 P1 P1B P2 P2B STRB LA LB
-+ P1E P1EB SA SAB SB SBB DPA DPAB DPB DPBB I0 I0B I1 I1B I2 I2B U0 U0B U1 U1B U2 U2B RS
++ P1E P1EB SA SAB SB SBB TA TAB TB TBB DPA DPAB DPB DPBB I0 I0B I1 I1B I2 I2B U0 U0B U1 U1B U2 U2B RS
 
 * clock input
 XMc0n ckb CLK VSSD VSSD sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input buffer, light load on the clock line
@@ -12,8 +12,8 @@ XMc1n ck ckb VSSD VSSD sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 XMc1p ck ckb VDDD VDDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ input buffer
 
 * non-overlap core
-* Each side waits for the other's phase lines through fb1 and fb2, so the dead time is
-* measured after the phase drivers and not at the core.
+* Each side waits for the other's phase lines through a slow chain (fb1, fb2), which sets
+* the dead time seen after the phase drivers.
 XMn1n0 n1 ckb VSSD VSSD sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ p1e core gate
 XMn1n1 n1 fb2 VSSD VSSD sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ p1e core gate
 XMn1p0 Mn1_0 ckb VDDD VDDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ p1e core gate
@@ -32,16 +32,24 @@ XMd3n P1 P1EB VSSD VSSD sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 p
 XMd3p P1 P1EB VDDD VDDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ p1 follows p1e one stage later, so p1e opens first
 XMd4n P1B P1 VSSD VSSD sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ CMFB switches and latch clocks
 XMd4p P1B P1 VDDD VDDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ CMFB switches and latch clocks
-XMf1n fb1 P1B VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ feedback delay sets the p1 to p2 dead time
-XMf1p fb1 P1B VDDD VDDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ feedback delay sets the p1 to p2 dead time
+XMf1n fb1a P1B VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ delay, long channel
+XMf1p fb1a P1B VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ delay, long channel
+XMf1bn fb1b fb1a VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ delay, long channel
+XMf1bp fb1b fb1a VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ delay, long channel
+XMf1cn fb1 fb1b VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ delay, long channel
+XMf1cp fb1 fb1b VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ delay, long channel
 XMg1n g1 n2 VSSD VSSD sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ p2 predriver
 XMg1p g1 n2 VDDD VDDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ p2 predriver
 XMd5n P2 g1 VSSD VSSD sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the p2 gates, latch clocks and CMFB switches
 XMd5p P2 g1 VDDD VDDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ drives the p2 gates, latch clocks and CMFB switches
 XMd6n P2B P2 VSSD VSSD sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ CMFB switches and latch clocks
 XMd6p P2B P2 VDDD VDDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ CMFB switches and latch clocks
-XMf2n fb2 P2B VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ feedback delay sets the p2 to p1 dead time
-XMf2p fb2 P2B VDDD VDDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ feedback delay sets the p2 to p1 dead time
+XMf2n fb2a P2B VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ delay, long channel
+XMf2p fb2a P2B VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ delay, long channel
+XMf2bn fb2b fb2a VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ delay, long channel
+XMf2bp fb2b fb2a VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ delay, long channel
+XMf2cn fb2 fb2b VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ delay, long channel
+XMf2cp fb2 fb2b VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ delay, long channel
 
 * schedule decode
 XMx0n0 odd S0 VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum logic
@@ -151,6 +159,22 @@ XMsb1n SB nsb VSSD VSSD sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 
 XMsb1p SB nsb VDDD VDDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ input and top-plate NMOS gates of path B
 XMsb2n SBB SB VSSD VSSD sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ input and top-plate PMOS gates of path B
 XMsb2p SBB SB VDDD VDDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ input and top-plate PMOS gates of path B
+
+* top-plate phases
+* The top plates leave the sampling node one stage after p1e opens and before the input
+* gates open, so the input gates' charge cannot move charge between a top plate and that node.
+XMtan0 TA P1EB VSSD VSSD sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ top-plate NMOS gates of path A
+XMtan1 TA selb VSSD VSSD sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ top-plate NMOS gates of path A
+XMtap0 Mta_0 P1EB VDDD VDDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ top-plate NMOS gates of path A
+XMtap1 TA selb Mta_0 VDDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ top-plate NMOS gates of path A
+XMta1n TAB TA VSSD VSSD sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ top-plate PMOS gates of path A
+XMta1p TAB TA VDDD VDDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top-plate PMOS gates of path A
+XMtbn0 TB P1EB VSSD VSSD sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ top-plate NMOS gates of path B
+XMtbn1 TB sela VSSD VSSD sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ top-plate NMOS gates of path B
+XMtbp0 Mtb_0 P1EB VDDD VDDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ top-plate NMOS gates of path B
+XMtbp1 TB sela Mtb_0 VDDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ top-plate NMOS gates of path B
+XMtb1n TBB TB VSSD VSSD sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ top-plate PMOS gates of path B
+XMtb1p TBB TB VDDD VDDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top-plate PMOS gates of path B
 
 * dump phases and DAC latch loads
 XMdan0 Mda_0 P2 VSSD VSSD sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ predriver
@@ -266,6 +290,10 @@ Cw_sa SA VSSD 40f
 Cw_sab SAB VSSD 40f
 Cw_sb SB VSSD 40f
 Cw_sbb SBB VSSD 40f
+Cw_ta TA VSSD 40f
+Cw_tab TAB VSSD 40f
+Cw_tb TB VSSD 40f
+Cw_tbb TBB VSSD 40f
 Cw_dpa DPA VSSD 40f
 Cw_dpab DPAB VSSD 40f
 Cw_dpb DPB VSSD 40f

@@ -1,7 +1,7 @@
 * p2p1: pseudo-2-path input, DAC and rotating feedback network of the first resonator
 
 .subckt p2p1 VDDA VSSA VINP VINN VGP VGN VOUTP VOUTN VREFP VREFN VCM
-+ P1E P1EB SA SAB SB SBB DPA DPAB DPB DPBB I0 I0B I1 I1B I2 I2B U0 U0B U1 U1B U2 U2B RS
++ P1E P1EB SA SAB SB SBB TA TAB TB TBB DPA DPAB DPB DPBB I0 I0B I1 I1B I2 I2B U0 U0B U1 U1B U2 U2B RS
 + DA DAB DB DBB
 
 * positive side
@@ -9,12 +9,12 @@
 * path A (even n)
 XCiap ap_t ap_b sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ Ci1 unit
 Cw_ap_b ap_b VSSA 50f
-XMsapn ap_b SA VINP VSSA sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ input gate, 250 ohm at 0.9 V at ss -40 C
-XMsapp ap_b SAB VINP VDDA sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=1 ad=29 as=29 pd=200.58 ps=200.58 $ input gate, 250 ohm at 0.9 V at ss -40 C
-XMtapn ap_t SA xp VSSA sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ top plate to the sampling node
-XMtapp ap_t SAB xp VDDA sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ top plate to the sampling node
-XMgapn ap_t DPA VGP VSSA sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ top plate to the virtual ground
-XMgapp ap_t DPAB VGP VDDA sky130_fd_pr__pfet_01v8_lvt w=25 l=0.35 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ top plate to the virtual ground
+XMsapn ap_b SA VINP VSSA sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ input gate, 166 ohm at 0.9 V at ss -40 C, limit 250
+XMsapp ap_b SAB VINP VDDA sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=1 ad=29 as=29 pd=200.58 ps=200.58 $ input gate, 166 ohm at 0.9 V at ss -40 C, limit 250
+XMtapn ap_t TA xp VSSA sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ top plate to the sampling node, constant lag at VCM
+XMtapp ap_t TAB xp VDDA sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ top plate to the sampling node, constant lag at VCM
+XMgapn ap_t DPA VGP VSSA sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ top plate to the virtual ground, small junction on it
+XMgapp ap_t DPAB VGP VDDA sky130_fd_pr__pfet_01v8_lvt w=25 l=0.35 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ top plate to the virtual ground, small junction on it
 XMrap0 ap_b DPAB ap_rp VDDA sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ dump gate next to the plate, 1.3 V needs PMOS
 XMrap1 ap_rp DAB VREFP VDDA sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ DAC bit gate, static during the dump
 XMrap2 ap_b DPA ap_rn VSSA sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ dump gate next to the plate, 0.5 V passes NMOS
@@ -25,12 +25,12 @@ XMzapb ap_b RS VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0
 * path B (odd n)
 XCibp bp_t bp_b sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ Ci1 unit
 Cw_bp_b bp_b VSSA 50f
-XMsbpn bp_b SB VINP VSSA sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ input gate, 250 ohm at 0.9 V at ss -40 C
-XMsbpp bp_b SBB VINP VDDA sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=1 ad=29 as=29 pd=200.58 ps=200.58 $ input gate, 250 ohm at 0.9 V at ss -40 C
-XMtbpn bp_t SB xp VSSA sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ top plate to the sampling node
-XMtbpp bp_t SBB xp VDDA sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ top plate to the sampling node
-XMgbpn bp_t DPB VGP VSSA sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ top plate to the virtual ground
-XMgbpp bp_t DPBB VGP VDDA sky130_fd_pr__pfet_01v8_lvt w=25 l=0.35 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ top plate to the virtual ground
+XMsbpn bp_b SB VINP VSSA sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ input gate, 166 ohm at 0.9 V at ss -40 C, limit 250
+XMsbpp bp_b SBB VINP VDDA sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=1 ad=29 as=29 pd=200.58 ps=200.58 $ input gate, 166 ohm at 0.9 V at ss -40 C, limit 250
+XMtbpn bp_t TB xp VSSA sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ top plate to the sampling node, constant lag at VCM
+XMtbpp bp_t TBB xp VDDA sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ top plate to the sampling node, constant lag at VCM
+XMgbpn bp_t DPB VGP VSSA sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ top plate to the virtual ground, small junction on it
+XMgbpp bp_t DPBB VGP VDDA sky130_fd_pr__pfet_01v8_lvt w=25 l=0.35 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ top plate to the virtual ground, small junction on it
 XMrbp0 bp_b DPBB bp_rp VDDA sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ dump gate next to the plate, 1.3 V needs PMOS
 XMrbp1 bp_rp DBB VREFP VDDA sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ DAC bit gate, static during the dump
 XMrbp2 bp_b DPB bp_rn VSSA sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ dump gate next to the plate, 0.5 V passes NMOS
@@ -49,37 +49,39 @@ XCk0p1 k0p_g k0p_o sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ K0 unit 2 of 4
 XCk0p2 k0p_g k0p_o sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ K0 unit 3 of 4
 XCk0p3 k0p_g k0p_o sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ K0 unit 4 of 4
 Cw_k0p_o k0p_o VSSA 200f
-XMk0pgn k0p_g I0 VGP VSSA sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ integrate, virtual-ground side
-XMk0pgp k0p_g I0B VGP VDDA sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ integrate, virtual-ground side
-XMk0pon k0p_o I0 VOUTP VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ integrate, output side
-XMk0pop k0p_o I0B VOUTP VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ integrate, output side
-XMk0pdn k0p_g U0 VGN VSSA sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ dump into the other side
-XMk0pdp k0p_g U0B VGN VDDA sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ dump into the other side
+XMk0pgn k0p_g I0 VGP VSSA sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ integrate, 460 ohm at ss -40 C against its junctions on the virtual ground
+XMk0pgp k0p_g I0B VGP VDDA sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ integrate, 460 ohm at ss -40 C against its junctions on the virtual ground
+XMk0pon k0p_o I0 VOUTP VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ integrate, kept small: its resistance damps the loop and its junctions load the output
+XMk0pop k0p_o I0B VOUTP VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ integrate, kept small: its resistance damps the loop and its junctions load the output
+XMk0pdn k0p_g U0 VGN VSSA sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ dump into the other side, sized as the integrate gate
+XMk0pdp k0p_g U0B VGN VDDA sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ dump into the other side, sized as the integrate gate
 XCk1p0 k1p_g k1p_o sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ K1 unit 1 of 4
 XCk1p1 k1p_g k1p_o sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ K1 unit 2 of 4
 XCk1p2 k1p_g k1p_o sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ K1 unit 3 of 4
 XCk1p3 k1p_g k1p_o sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ K1 unit 4 of 4
 Cw_k1p_o k1p_o VSSA 200f
-XMk1pgn k1p_g I1 VGP VSSA sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ integrate, virtual-ground side
-XMk1pgp k1p_g I1B VGP VDDA sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ integrate, virtual-ground side
-XMk1pon k1p_o I1 VOUTP VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ integrate, output side
-XMk1pop k1p_o I1B VOUTP VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ integrate, output side
-XMk1pdn k1p_g U1 VGN VSSA sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ dump into the other side
-XMk1pdp k1p_g U1B VGN VDDA sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ dump into the other side
+XMk1pgn k1p_g I1 VGP VSSA sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ integrate, 460 ohm at ss -40 C against its junctions on the virtual ground
+XMk1pgp k1p_g I1B VGP VDDA sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ integrate, 460 ohm at ss -40 C against its junctions on the virtual ground
+XMk1pon k1p_o I1 VOUTP VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ integrate, kept small: its resistance damps the loop and its junctions load the output
+XMk1pop k1p_o I1B VOUTP VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ integrate, kept small: its resistance damps the loop and its junctions load the output
+XMk1pdn k1p_g U1 VGN VSSA sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ dump into the other side, sized as the integrate gate
+XMk1pdp k1p_g U1B VGN VDDA sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ dump into the other side, sized as the integrate gate
 XCk2p0 k2p_g k2p_o sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ K2 unit 1 of 4
 XCk2p1 k2p_g k2p_o sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ K2 unit 2 of 4
 XCk2p2 k2p_g k2p_o sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ K2 unit 3 of 4
 XCk2p3 k2p_g k2p_o sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ K2 unit 4 of 4
 Cw_k2p_o k2p_o VSSA 200f
-XMk2pgn k2p_g I2 VGP VSSA sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ integrate, virtual-ground side
-XMk2pgp k2p_g I2B VGP VDDA sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ integrate, virtual-ground side
-XMk2pon k2p_o I2 VOUTP VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ integrate, output side
-XMk2pop k2p_o I2B VOUTP VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ integrate, output side
-XMk2pdn k2p_g U2 VGN VSSA sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ dump into the other side
-XMk2pdp k2p_g U2B VGN VDDA sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ dump into the other side
+XMk2pgn k2p_g I2 VGP VSSA sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ integrate, 460 ohm at ss -40 C against its junctions on the virtual ground
+XMk2pgp k2p_g I2B VGP VDDA sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ integrate, 460 ohm at ss -40 C against its junctions on the virtual ground
+XMk2pon k2p_o I2 VOUTP VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ integrate, kept small: its resistance damps the loop and its junctions load the output
+XMk2pop k2p_o I2B VOUTP VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ integrate, kept small: its resistance damps the loop and its junctions load the output
+XMk2pdn k2p_g U2 VGN VSSA sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ dump into the other side, sized as the integrate gate
+XMk2pdp k2p_g U2B VGN VDDA sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ dump into the other side, sized as the integrate gate
 
 * virtual-ground reset
 XMzpg VGP RS VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the input common mode at VCM in reset
+
+* wire loads
 Cw_vgp VGP VSSA 30f
 Cw_voutp VOUTP VSSA 30f
 
@@ -88,12 +90,12 @@ Cw_voutp VOUTP VSSA 30f
 * path A (even n)
 XCian an_t an_b sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ Ci1 unit
 Cw_an_b an_b VSSA 50f
-XMsann an_b SA VINN VSSA sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ input gate, 250 ohm at 0.9 V at ss -40 C
-XMsanp an_b SAB VINN VDDA sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=1 ad=29 as=29 pd=200.58 ps=200.58 $ input gate, 250 ohm at 0.9 V at ss -40 C
-XMtann an_t SA xn VSSA sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ top plate to the sampling node
-XMtanp an_t SAB xn VDDA sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ top plate to the sampling node
-XMgann an_t DPA VGN VSSA sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ top plate to the virtual ground
-XMganp an_t DPAB VGN VDDA sky130_fd_pr__pfet_01v8_lvt w=25 l=0.35 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ top plate to the virtual ground
+XMsann an_b SA VINN VSSA sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ input gate, 166 ohm at 0.9 V at ss -40 C, limit 250
+XMsanp an_b SAB VINN VDDA sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=1 ad=29 as=29 pd=200.58 ps=200.58 $ input gate, 166 ohm at 0.9 V at ss -40 C, limit 250
+XMtann an_t TA xn VSSA sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ top plate to the sampling node, constant lag at VCM
+XMtanp an_t TAB xn VDDA sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ top plate to the sampling node, constant lag at VCM
+XMgann an_t DPA VGN VSSA sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ top plate to the virtual ground, small junction on it
+XMganp an_t DPAB VGN VDDA sky130_fd_pr__pfet_01v8_lvt w=25 l=0.35 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ top plate to the virtual ground, small junction on it
 XMran0 an_b DPAB an_rp VDDA sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ dump gate next to the plate, 1.3 V needs PMOS
 XMran1 an_rp DA VREFP VDDA sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ DAC bit gate, static during the dump
 XMran2 an_b DPA an_rn VSSA sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ dump gate next to the plate, 0.5 V passes NMOS
@@ -104,12 +106,12 @@ XMzanb an_b RS VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0
 * path B (odd n)
 XCibn bn_t bn_b sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ Ci1 unit
 Cw_bn_b bn_b VSSA 50f
-XMsbnn bn_b SB VINN VSSA sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ input gate, 250 ohm at 0.9 V at ss -40 C
-XMsbnp bn_b SBB VINN VDDA sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=1 ad=29 as=29 pd=200.58 ps=200.58 $ input gate, 250 ohm at 0.9 V at ss -40 C
-XMtbnn bn_t SB xn VSSA sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ top plate to the sampling node
-XMtbnp bn_t SBB xn VDDA sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ top plate to the sampling node
-XMgbnn bn_t DPB VGN VSSA sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ top plate to the virtual ground
-XMgbnp bn_t DPBB VGN VDDA sky130_fd_pr__pfet_01v8_lvt w=25 l=0.35 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ top plate to the virtual ground
+XMsbnn bn_b SB VINN VSSA sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ input gate, 166 ohm at 0.9 V at ss -40 C, limit 250
+XMsbnp bn_b SBB VINN VDDA sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=1 ad=29 as=29 pd=200.58 ps=200.58 $ input gate, 166 ohm at 0.9 V at ss -40 C, limit 250
+XMtbnn bn_t TB xn VSSA sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ top plate to the sampling node, constant lag at VCM
+XMtbnp bn_t TBB xn VDDA sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ top plate to the sampling node, constant lag at VCM
+XMgbnn bn_t DPB VGN VSSA sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ top plate to the virtual ground, small junction on it
+XMgbnp bn_t DPBB VGN VDDA sky130_fd_pr__pfet_01v8_lvt w=25 l=0.35 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ top plate to the virtual ground, small junction on it
 XMrbn0 bn_b DPBB bn_rp VDDA sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ dump gate next to the plate, 1.3 V needs PMOS
 XMrbn1 bn_rp DB VREFP VDDA sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ DAC bit gate, static during the dump
 XMrbn2 bn_b DPB bn_rn VSSA sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ dump gate next to the plate, 0.5 V passes NMOS
@@ -128,37 +130,39 @@ XCk0n1 k0n_g k0n_o sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ K0 unit 2 of 4
 XCk0n2 k0n_g k0n_o sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ K0 unit 3 of 4
 XCk0n3 k0n_g k0n_o sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ K0 unit 4 of 4
 Cw_k0n_o k0n_o VSSA 200f
-XMk0ngn k0n_g I0 VGN VSSA sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ integrate, virtual-ground side
-XMk0ngp k0n_g I0B VGN VDDA sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ integrate, virtual-ground side
-XMk0non k0n_o I0 VOUTN VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ integrate, output side
-XMk0nop k0n_o I0B VOUTN VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ integrate, output side
-XMk0ndn k0n_g U0 VGP VSSA sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ dump into the other side
-XMk0ndp k0n_g U0B VGP VDDA sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ dump into the other side
+XMk0ngn k0n_g I0 VGN VSSA sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ integrate, 460 ohm at ss -40 C against its junctions on the virtual ground
+XMk0ngp k0n_g I0B VGN VDDA sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ integrate, 460 ohm at ss -40 C against its junctions on the virtual ground
+XMk0non k0n_o I0 VOUTN VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ integrate, kept small: its resistance damps the loop and its junctions load the output
+XMk0nop k0n_o I0B VOUTN VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ integrate, kept small: its resistance damps the loop and its junctions load the output
+XMk0ndn k0n_g U0 VGP VSSA sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ dump into the other side, sized as the integrate gate
+XMk0ndp k0n_g U0B VGP VDDA sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ dump into the other side, sized as the integrate gate
 XCk1n0 k1n_g k1n_o sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ K1 unit 1 of 4
 XCk1n1 k1n_g k1n_o sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ K1 unit 2 of 4
 XCk1n2 k1n_g k1n_o sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ K1 unit 3 of 4
 XCk1n3 k1n_g k1n_o sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ K1 unit 4 of 4
 Cw_k1n_o k1n_o VSSA 200f
-XMk1ngn k1n_g I1 VGN VSSA sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ integrate, virtual-ground side
-XMk1ngp k1n_g I1B VGN VDDA sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ integrate, virtual-ground side
-XMk1non k1n_o I1 VOUTN VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ integrate, output side
-XMk1nop k1n_o I1B VOUTN VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ integrate, output side
-XMk1ndn k1n_g U1 VGP VSSA sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ dump into the other side
-XMk1ndp k1n_g U1B VGP VDDA sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ dump into the other side
+XMk1ngn k1n_g I1 VGN VSSA sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ integrate, 460 ohm at ss -40 C against its junctions on the virtual ground
+XMk1ngp k1n_g I1B VGN VDDA sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ integrate, 460 ohm at ss -40 C against its junctions on the virtual ground
+XMk1non k1n_o I1 VOUTN VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ integrate, kept small: its resistance damps the loop and its junctions load the output
+XMk1nop k1n_o I1B VOUTN VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ integrate, kept small: its resistance damps the loop and its junctions load the output
+XMk1ndn k1n_g U1 VGP VSSA sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ dump into the other side, sized as the integrate gate
+XMk1ndp k1n_g U1B VGP VDDA sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ dump into the other side, sized as the integrate gate
 XCk2n0 k2n_g k2n_o sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ K2 unit 1 of 4
 XCk2n1 k2n_g k2n_o sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ K2 unit 2 of 4
 XCk2n2 k2n_g k2n_o sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ K2 unit 3 of 4
 XCk2n3 k2n_g k2n_o sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ K2 unit 4 of 4
 Cw_k2n_o k2n_o VSSA 200f
-XMk2ngn k2n_g I2 VGN VSSA sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ integrate, virtual-ground side
-XMk2ngp k2n_g I2B VGN VDDA sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ integrate, virtual-ground side
-XMk2non k2n_o I2 VOUTN VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ integrate, output side
-XMk2nop k2n_o I2B VOUTN VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ integrate, output side
-XMk2ndn k2n_g U2 VGP VSSA sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ dump into the other side
-XMk2ndp k2n_g U2B VGP VDDA sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ dump into the other side
+XMk2ngn k2n_g I2 VGN VSSA sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ integrate, 460 ohm at ss -40 C against its junctions on the virtual ground
+XMk2ngp k2n_g I2B VGN VDDA sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ integrate, 460 ohm at ss -40 C against its junctions on the virtual ground
+XMk2non k2n_o I2 VOUTN VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ integrate, kept small: its resistance damps the loop and its junctions load the output
+XMk2nop k2n_o I2B VOUTN VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ integrate, kept small: its resistance damps the loop and its junctions load the output
+XMk2ndn k2n_g U2 VGP VSSA sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ dump into the other side, sized as the integrate gate
+XMk2ndp k2n_g U2B VGP VDDA sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ dump into the other side, sized as the integrate gate
 
 * virtual-ground reset
 XMzng VGN RS VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the input common mode at VCM in reset
+
+* wire loads
 Cw_vgn VGN VSSA 30f
 Cw_voutn VOUTN VSSA 30f
 

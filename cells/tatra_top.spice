@@ -13,18 +13,20 @@ Xseq VDDD VSSD CLK PD rst dvalid_i s0 s1 s2 s3 s4 s5 seq
 
 * phases
 Xclk VDDD VSSD CLK rst s0 s1 s2 s3 s4 s5 p1 p1b p2 p2b strb la lb
-+ p1e p1eb sa sab sb sbb dpa dpab dpb dpbb i0 i0b i1 i1b i2 i2b u0 u0b u1 u1b u2 u2b rs clkgen
++ p1e p1eb sa sab sb sbb ta tab tb tbb dpa dpab dpb dpbb i0 i0b i1 i1b i2 i2b u0 u0b u1 u1b u2 u2b rs clkgen
 
 * resonators
+* Each network integrates without inversion (v[n] = -v[n-2] + k (in - dac), k > 0), so the loop
+* takes its negative signs from crossing stage 2's inputs and the comparator's inputs.
 Xres1 VDDA VSSA INP INN v1p v1n VREFP VREFN VCM vbn vbnc vbpc vbp p1 p1b p2 p2b
-+ p1e p1eb sa sab sb sbb dpa dpab dpb dpbb i0 i0b i1 i1b i2 i2b u0 u0b u1 u1b u2 u2b rs
++ p1e p1eb sa sab sb sbb ta tab tb tbb dpa dpab dpb dpbb i0 i0b i1 i1b i2 i2b u0 u0b u1 u1b u2 u2b rs
 + da dab db dbb res1
-Xres2 VDDA VSSA v1p v1n v2p v2n VREFP VREFN VCM vbn vbnc vbpc vbp p1 p1b p2 p2b
-+ p1e p1eb sa sab sb sbb dpa dpab dpb dpbb i0 i0b i1 i1b i2 i2b u0 u0b u1 u1b u2 u2b rs
+Xres2 VDDA VSSA v1n v1p v2p v2n VREFP VREFN VCM vbn vbnc vbpc vbp p1 p1b p2 p2b
++ p1e p1eb sa sab sb sbb ta tab tb tbb dpa dpab dpb dpbb i0 i0b i1 i1b i2 i2b u0 u0b u1 u1b u2 u2b rs
 + da dab db dbb res2
 
 * quantizer and DAC latches
-Xcomp VDDD VSSD v2p v2n strb la lb rst q qb da dab db dbb comp
+Xcomp VDDD VSSD v2n v2p strb la lb rst q qb da dab db dbb comp
 
 * output drivers
 XMo1n doutb q VSSD VSSD sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load on Q

@@ -1,0 +1,144 @@
+* clkgen: dead times and held charges with the schedule moving inside the gap before p1
+
+.include $ROOT/cells/res1.spice
+.include $ROOT/cells/res2.spice
+
+* The schedule and reset move 0.15 ns after each rising CLK edge, inside the shortest gap.
+.param tper=50n tr=0.2n nrst=4 t0={5n+nrst*tper} tdl=0.15n
+
+* supplies, references and bias
+Vdda vdda 0 {vdd}
+Vddd vddd 0 {vdd}
+Vrp vrp_s 0 1.3
+Rrp vrp_s vrefp 5
+Crp vrefp 0 1n
+Vrn vrn_s 0 0.5
+Rrn vrn_s vrefn 5
+Crn vrefn 0 1n
+Vcm vcm_s 0 0.9
+Rcm vcm_s vcm 5
+Ccm vcm 0 1n
+Vpd pd 0 0
+Xbias vdda 0 pd vbn vbnc vbpc vbp bias
+
+* clock, reset and schedule
+Vclk clk_s 0 pulse(0 {vdd} 5n {tr} {tr} {tper/2-tr} {tper})
+Rclk clk_s clk 50
+Vrst rst_s 0 pwl(0 {vdd} {t0+tdl} {vdd} {t0+tdl+tr} 0)
+Vs0 s0_s 0 pulse({vdd} 0 {t0+tper+tdl} {tr} {tr} {5*tper-tr} {6*tper})
+Vs1 s1_s 0 pulse(0 {vdd} {t0+tper+tdl} {tr} {tr} {tper-tr} {6*tper})
+Vs2 s2_s 0 pulse(0 {vdd} {t0+2*tper+tdl} {tr} {tr} {tper-tr} {6*tper})
+Vs3 s3_s 0 pulse(0 {vdd} {t0+3*tper+tdl} {tr} {tr} {tper-tr} {6*tper})
+Vs4 s4_s 0 pulse(0 {vdd} {t0+4*tper+tdl} {tr} {tr} {tper-tr} {6*tper})
+Vs5 s5_s 0 pulse(0 {vdd} {t0+5*tper+tdl} {tr} {tr} {tper-tr} {6*tper})
+Rrst rst_s rst 500
+Rs0 s0_s s0 500
+Rs1 s1_s s1 500
+Rs2 s2_s s2 500
+Rs3 s3_s s3 500
+Rs4 s4_s s4 500
+Rs5 s5_s s5 500
+Xclk vddd 0 clk rst s0 s1 s2 s3 s4 s5 p1 p1b p2 p2b strb la lb
++ p1e p1eb sa sab sb sbb ta tab tb tbb dpa dpab dpb dpbb i0 i0b i1 i1b i2 i2b u0 u0b u1 u1b u2 u2b rs clkgen
+
+* DAC bits held
+Vda da_s 0 {vdd}
+Vdab dab_s 0 0
+Vdb db_s 0 0
+Vdbb dbb_s 0 {vdd}
+Rda da_s da 500
+Rdab dab_s dab 500
+Rdb db_s db 500
+Rdbb dbb_s dbb 500
+
+* input held at +0.3 V differential
+Vip vip_s 0 1.05
+Rip vip_s vinp 50
+Vin vin_s 0 0.75
+Rin vin_s vinn 50
+
+* both resonators as the phase lines' load
+Xr1 vdda 0 vinp vinn o1p o1n vrefp vrefn vcm vbn vbnc vbpc vbp p1 p1b p2 p2b
++ p1e p1eb sa sab sb sbb ta tab tb tbb dpa dpab dpb dpbb i0 i0b i1 i1b i2 i2b u0 u0b u1 u1b u2 u2b rs
++ da dab db dbb res1
+Xr2 vdda 0 o1p o1n o2p o2n vrefp vrefn vcm vbn vbnc vbpc vbp p1 p1b p2 p2b
++ p1e p1eb sa sab sb sbb ta tab tb tbb dpa dpab dpb dpbb i0 i0b i1 i1b i2 i2b u0 u0b u1 u1b u2 u2b rs
++ da dab db dbb res2
+Cl2p o2p 0 20f
+Cl2n o2n 0 20f
+
+* differential voltage across the held capacitors: Ci of path A and K0 of the first resonator
+Bci vci 0 v=v(xr1.xnet.ap_t)-v(xr1.xnet.ap_b)-v(xr1.xnet.an_t)+v(xr1.xnet.an_b)
+Bk0 vk0 0 v=v(xr1.xnet.k0p_g)-v(xr1.xnet.k0p_o)-v(xr1.xnet.k0n_g)+v(xr1.xnet.k0n_o)
+
+.tran 0.1n {t0+7*tper}
+.option maxstep=0.05n
+.control
+save vddd vci vk0 p1 p2 p1e p1eb sa sab sb sbb ta tab tb tbb dpb dpbb i0 i0b i1 i1b u2 u2b
+run
+meas tran vsup find v(vddd) at=1e-9
+let half = vsup / 2
+
+* Period 4: path A samples in p1, K0 leaves the loop at its end, and in p2 path B is dumped,
+* K1 integrates and K2 is dumped. Period 5 begins with the schedule change.
+let tc4 = 5e-9 + 8 * 50e-9
+let wa = tc4 + 20e-9
+let wb = tc4 + 32e-9
+meas tran f1 when v(p1)=half fall=1 from=$&wa to=$&wb
+meas tran f2 when v(sa)=half fall=1 from=$&wa to=$&wb
+meas tran f3 when v(sab)=half rise=1 from=$&wa to=$&wb
+meas tran f4 when v(i0)=half fall=1 from=$&wa to=$&wb
+meas tran f5 when v(i0b)=half rise=1 from=$&wa to=$&wb
+meas tran r1 when v(p2)=half rise=1 from=$&wa to=$&wb
+meas tran r2 when v(dpb)=half rise=1 from=$&wa to=$&wb
+meas tran r3 when v(dpbb)=half fall=1 from=$&wa to=$&wb
+meas tran r4 when v(i1)=half rise=1 from=$&wa to=$&wb
+meas tran r5 when v(i1b)=half fall=1 from=$&wa to=$&wb
+meas tran r6 when v(u2)=half rise=1 from=$&wa to=$&wb
+meas tran r7 when v(u2b)=half fall=1 from=$&wa to=$&wb
+let dead12 = min(min(min(r1, r2), min(r3, r4)), min(min(r5, r6), r7)) - max(max(max(f1, f2), max(f3, f4)), f5)
+
+let tc5 = tc4 + 50e-9
+let wa = tc5 - 5e-9
+let wb = tc5 + 8e-9
+meas tran g1 when v(p2)=half fall=1 from=$&wa to=$&wb
+meas tran g2 when v(dpb)=half fall=1 from=$&wa to=$&wb
+meas tran g3 when v(dpbb)=half rise=1 from=$&wa to=$&wb
+meas tran g4 when v(u2)=half fall=1 from=$&wa to=$&wb
+meas tran g5 when v(u2b)=half rise=1 from=$&wa to=$&wb
+meas tran h1 when v(p1e)=half rise=1 from=$&wa to=$&wb
+meas tran h2 when v(p1eb)=half fall=1 from=$&wa to=$&wb
+meas tran h3 when v(sb)=half rise=1 from=$&wa to=$&wb
+meas tran h4 when v(sbb)=half fall=1 from=$&wa to=$&wb
+meas tran h5 when v(tb)=half rise=1 from=$&wa to=$&wb
+meas tran h6 when v(tbb)=half fall=1 from=$&wa to=$&wb
+let dead21 = min(min(min(h1, h2), min(h3, h4)), min(h5, h6)) - max(max(max(g1, g2), max(g3, g4)), g5)
+
+* p1e must end before the top plates and the input gates let go
+let wa = tc4 + 20e-9
+let wb = tc4 + 32e-9
+meas tran e1 when v(p1e)=half fall=1 from=$&wa to=$&wb
+meas tran e2 when v(ta)=half fall=1 from=$&wa to=$&wb
+let lead_top_ns = (e2 - e1) * 1e9
+let lead_input_ns = (f2 - e2) * 1e9
+let dead12_ns = dead12 * 1e9
+let dead21_ns = dead21 * 1e9
+
+* Held charges across the schedule change at the start of period 5: Ci of path A from the
+* end of its sampling to just before its dump, K0 from leaving the loop to just before its dump.
+let t1 = tc4 + 30e-9
+let t2 = tc5 + 24e-9
+meas tran ci1 find v(vci) at=$&t1
+meas tran ci2 find v(vci) at=$&t2
+meas tran k01 find v(vk0) at=$&t1
+meas tran k02 find v(vk0) at=$&t2
+let held_ci_fc = abs(ci2 - ci1) * 0.5e-12 * 1e15
+let held_k_fc = abs(k02 - k01) * 2e-12 * 1e15
+echo "dead12_ns = $&dead12_ns"
+echo "dead21_ns = $&dead21_ns"
+echo "lead_top_ns = $&lead_top_ns"
+echo "lead_input_ns = $&lead_input_ns"
+echo "held_ci_fc = $&held_ci_fc"
+echo "held_k_fc = $&held_k_fc"
+.endc
+.end
