@@ -94,7 +94,7 @@ let err = abs(v(v1d) - vfinal)
 let late = (err gt tol) * (time gt tstart) * (time lt tfin)
 let tlast = vecmax(time * late)
 let settle_ns = (tlast - tstart) * 1e9
-let step_v = step
+let step_v = abs(step)
 echo "step_v = $&step_v"
 echo "settle_ns = $&settle_ns"
 .endc

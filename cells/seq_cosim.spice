@@ -8,9 +8,11 @@
 .subckt seq VDDD VSSD CLK PD RST_INT DVALID S0 S1 S2 S3 S4 S5
 
 * Input thresholds
-* The bridge delay stands for a kit flop's clock-to-output time.
+* One threshold and no unknown band: Verilog counts 0 to x and x to 1 as two rising edges, so a
+* slow clock edge through an unknown band would step the counter twice. The bridge delay stands
+* for a kit flop's clock-to-output time.
 ainputs [CLK PD] [clk_d pd_d] seq_in
-.model seq_in adc_bridge(in_low={0.35*vdd} in_high={0.65*vdd} rise_delay=0.4n fall_delay=0.4n)
+.model seq_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=0.4n fall_delay=0.4n)
 
 * Logic
 alogic [clk_d pd_d] [rst_d dvalid_d s0_d s1_d s2_d s3_d s4_d s5_d] seq_vlog
