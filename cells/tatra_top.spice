@@ -29,14 +29,15 @@ Xres2 VDDA VSSA v1n v1p v2p v2n VREFP VREFN VCM vbn vbnc vbpc vbp p1 p1b p2 p2b
 Xcomp VDDD VSSD v2n v2p strb la lb rst q qb da dab db dbb comp
 
 * output drivers
+* PMOS at 0.18 um: at 0.15 um they leak 45 nA/um at the fast, hot corner in power-down.
 XMo1n doutb q VSSD VSSD sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load on Q
-XMo1p doutb q VDDD VDDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ light load on Q
+XMo1p doutb q VDDD VDDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.18 ad=0.75 as=0.75 pd=5.78 ps=5.78 $ light load on Q, long for leakage
 XMo2n DOUT doutb VSSD VSSD sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 pF off the macro in under 2 ns
-XMo2p DOUT doutb VDDD VDDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1 pF off the macro in under 2 ns
+XMo2p DOUT doutb VDDD VDDD sky130_fd_pr__pfet_01v8 w=10.4 l=0.18 ad=3.02 as=3.02 pd=21.38 ps=21.38 $ 1 pF off the macro in under 2 ns
 XMo3n dvalidb dvalid_i VSSD VSSD sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load on the sequencer
-XMo3p dvalidb dvalid_i VDDD VDDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ light load on the sequencer
+XMo3p dvalidb dvalid_i VDDD VDDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.18 ad=0.75 as=0.75 pd=5.78 ps=5.78 $ light load on the sequencer
 XMo4n DVALID dvalidb VSSD VSSD sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 pF off the macro
-XMo4p DVALID dvalidb VDDD VDDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1 pF off the macro
+XMo4p DVALID dvalidb VDDD VDDD sky130_fd_pr__pfet_01v8 w=10.4 l=0.18 ad=3.02 as=3.02 pd=21.38 ps=21.38 $ 1 pF off the macro
 
 * estimated wire loads
 Cw_v1p v1p VSSA 30f

@@ -58,6 +58,22 @@ before K(k+1) arrives.
 The latches are pass gates with weak long-channel keepers. Each rank takes the driven output
 of the rank before it, never a node held only by a keeper.
 
+Power-down
+----------
+
+In power-down the clock stops at either level and the generator only leaks, mostly through
+PMOS that are off with the full supply across them. A 0.15 um PMOS leaks about 45 nA/um at the
+fast corner at 85 C, which made the generator the largest load in power-down (5.5 uA of the
+macro's 6.6 uA). Every logic PMOS is therefore 0.18 um long and 1.3 times as wide as it would be
+at 0.15 um, which keeps the drive. The delay chains and the keepers are long already, and the
+NMOS leak little at any length.
+
+With the generator's supply measured on its own in the power-down testbench at the fast
+corner, it draws 0.052 uA with the clock stopped low and 0.045 uA with it stopped high, against
+5.27 and 5.49 uA with 0.15 um PMOS. The longer gates cost little speed. At the slow corner the
+20 to 80 % edges of the phase lines change by 25 ps at most (SA now falls in 120 ps, TB rises in
+336 ps). The dead times are in the table below.
+
 Measurements
 ------------
 
@@ -71,9 +87,9 @@ loop to just before its dump, both across the schedule change, times the capacit
 ====== ============ ============ ============== =============== ============ ============
 Corner Dead p1-p2   Dead p2-p1   p1e to TA      TA to SA        Held on Ci1  Held on K0
 ====== ============ ============ ============== =============== ============ ============
-fast   0.65 ns      0.72 ns      0.35 ns        0.33 ns         0.002 fC     < 0.001 fC
-tt     0.74 ns      0.87 ns      0.38 ns        0.37 ns         < 0.001 fC   < 0.001 fC
-slow   0.91 ns      1.08 ns      0.43 ns        0.42 ns         < 0.001 fC   < 0.001 fC
+fast   0.62 ns      0.75 ns      0.35 ns        0.37 ns         < 0.001 fC   < 0.001 fC
+tt     0.73 ns      0.88 ns      0.39 ns        0.42 ns         < 0.001 fC   < 0.001 fC
+slow   0.87 ns      1.12 ns      0.46 ns        0.48 ns         0.001 fC     < 0.001 fC
 ====== ============ ============ ============== =============== ============ ============
 
 Charge errors

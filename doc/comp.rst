@@ -31,7 +31,12 @@ drove NAND gates directly, and the latch state then loaded sn and sp unequally, 
 5 to 9 mV offset that depended on the previous decision. The SR latch is made of NOR gates, and
 RST enters the NOR on the Q side. A second transistor (XM2) in series with the strobe switch holds
 the tail off during reset. Each DAC latch is a clocked inverter with a weak keeper (0.42/1) and a
-reset pull-up, followed by two inverters of 2 um NMOS and 4 um PMOS that drive the 50 fF lines.
+reset pull-up, followed by two inverters of 2 um NMOS and 5.2 um PMOS that drive the 50 fF lines.
+
+The logic PMOS (buffers, SR latch, DAC latches) are 0.18 um long and 1.3 times as wide as at
+0.15 um, because a 0.15 um PMOS leaks about 45 nA/um at the fast corner at 85 C and the
+comparator then drew 0.5 uA in power-down. The StrongARM's own PMOS stay at 0.15 um for the
+decision time. STRB is low in power-down, so they sit with no voltage across them.
 
 Results
 -------
@@ -42,11 +47,11 @@ Q with 5 fF and each DAC line with 50 fF.
 =================================== ====== ====== ======
 Figure                               tt     slow   fast
 =================================== ====== ====== ======
-Decision delay at 1 mV, ns           0.65   1.06   0.51
+Decision delay at 1 mV, ns           0.74   1.17   0.57
 Latch and reset errors               0      0      0
-Differential kickback, mV peak       0.81   0.62   1.04
+Differential kickback, mV peak       0.80   0.62   1.08
 Common-mode kickback, mV p-p         5.5    4.5    6.4
-Idle current, uA                     0.03   0.01   0.60
+Idle current, uA                     0.02   0.01   0.04
 =================================== ====== ====== ======
 
 Charge errors

@@ -75,6 +75,7 @@ lvt NMOS, which is enough over the many clocks of a reset.
 The output-side integrate gate of Co1 is small on purpose (4 and 10 um). Its resistance in
 series with Co1 damps the OTA's loop, and its junctions stay off the output. With 20 and 50 um
 it settled in 16 ns at tt and 20.3 ns at slow; with 4 and 10 um it settles in 9.5 ns and 11.4 ns.
+Even 6 and 15 um (about 1.5 kohm instead of 2.3 kohm at slow) slows it to 14.9 ns at slow.
 The virtual-ground side gates are 20 and 50 um (460 ohm at slow), a trade between resistance and
 the junction capacitance that lowers the feedback factor.
 
