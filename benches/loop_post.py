@@ -159,7 +159,6 @@ def main():
 
     print(f"tone_dbfs = {analysis.tone_dbfs():.3f}")
     print(f"noise_below_tone_db = {analysis.noise_below_tone_db(4e6, 6e6):.3f}")
-    print(f"image_dbc = {analysis.image_dbc():.2f}")
     print(f"power_mw = {power:.4f}")
     print(f"reference_power_mw = {reference:.4f}")
     print(f"mosfets = {mosfets}")
