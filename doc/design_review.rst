@@ -47,7 +47,8 @@ named by bench and corner of ``signoff run signoff/tatra.toml`` unless another c
        signal-dependent lag gives IM3 of -69.6 dBc.
      - Breaks IM3 at slow
      - Input gates sized for at most 250 ohm at 0.9 V at the slow corner.
-     - ``ron`` block bench of ``p2p1`` at slow; ``model`` and ``model_mm`` once built.
+     - ``sampler_ron`` at every corner (166 ohm at 0.9 V at slow); ``model`` and ``model_mm`` once
+       built.
    * - 6
      - Faults aimed at the loop would double the longest run, and the loop run could pass
        signoff's time-out.
@@ -81,7 +82,8 @@ named by bench and corner of ``signoff run signoff/tatra.toml`` unless another c
      - Breaks the loop at fast
      - ``clkgen`` latches S during p1 for the p2 gates, and a copy advanced by one state during p2
        for the p1 gates, so no gate ever sees S change while its phase is high.
-     - The ``clkgen`` hold-charge bench at fast; ``loop``.
+     - ``clkgen`` at every corner, with the project's own rows ``clk_held_charge`` (charge lost by
+       a held input capacitor across the schedule change) and the two dead times; ``loop``.
    * - R2-2
      - Supplies ramping with PD already low leave ``seq`` in a random state, possibly with two
        paths sampling at once, until PD toggles.

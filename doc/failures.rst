@@ -70,3 +70,63 @@ False unknowns in the reset test
 Router violations not found
    A clean route writes no "Number of violations" line. The flow script reads
    ``detailedroute__route__drc_errors`` from the route step's JSON report.
+
+Pseudo-2-path networks and clock generator
+------------------------------------------
+
+Reset flag flipped at every latch close
+   At tt the second latch rank of the schedule took its input from the first rank's
+   keeper-held node, so two weak keepers fought through the pass gate. Each rank now takes the
+   previous rank's driven output.
+
+Schedule frozen at slow
+   A 0.42/1 um keeper beat a 0.5 um pass gate and left a latch node at 0.6 V. The keepers are
+   now 4 um long and the pass gates 1 um wide.
+
+Input weight 2.5% above the DAC weight
+   ``res_coef`` at tt gave 0.2545 for the input against 0.2483 for the DAC. The top-plate and
+   input gates opened together on SA, so the input gate's signal-dependent charge moved between
+   the top plate and the sampling node. The top plates now leave the sampling node on their own
+   phases (TA, TB), which end one stage after p1e and before SA opens. The weights are now
+   0.2486 and 0.2483.
+
+Dead time of 0.06 ns at fast
+   The non-overlap feedback went through a single inverter. Three long-channel inverters a side
+   now give 0.62 ns at fast (``clkgen`` bench).
+
+First resonator settled in 20 to 21.6 ns
+   40/100 um feedback gates loaded the virtual ground and the output with their junctions. The
+   virtual-ground gates are now 20/50 um, the dump gates 10/25 um and the output-side gates
+   4/10 um, whose resistance in series with Co1 also damps the loop (11.4 ns at slow,
+   ``settle``). A wider output gate (6/15 um) was tried later and settled in 14.9 ns at slow, so
+   the 4/10 um gate stays.
+
+Regular-Vt gates nearly off at mid-rail
+   At ss, 1.7 V and -40 C a regular-Vt transmission gate measures about 450 kohm um at 0.9 V.
+   Every gate near mid-rail is lvt.
+
+Power-down current of 6.59 uA at fast
+   ``pd`` at fast read 6.59 uA against the specification's 5 uA. The logic PMOS of ``clkgen``
+   (396 um), ``comp`` and the output drivers were 0.15 um long and leak about 45 nA/um at ff,
+   1.9 V and 85 C. They are now 0.18 um long and 1.3 times wider, and ``pd`` reads 0.12 uA at
+   fast. Dead times and the comparator's decision time moved by less than 0.1 ns.
+
+Macro
+-----
+
+Sequencer counted two edges per clock in the whole loop
+   The first whole-loop run gave an alternating bit stream, with RST_INT falling 12 edges after
+   the release instead of 26 and S0 coming every three clocks. The d_cosim input bridge had an
+   unknown band between 0.35 and 0.65 of the supply, and Verilog counts 0 to x and x to 1 as two
+   rising edges, so every slow clock edge stepped the counter twice. The bridge now has one
+   threshold at half the supply.
+
+Loop sign
+   The first top level connected the stages straight through. Both networks integrate without
+   inversion (``res_coef``: k1 = +0.249, k2 = +0.494), so the loop took positive feedback and
+   diverged, with v2 at the rails after 2.3 us (``wake`` at tt). Stage 2's inputs and the
+   comparator's inputs are now crossed.
+
+Trapezoidal ringing in ``pd``
+   With the trapezoidal rule and 10 ns steps the supply probe current alternated between 60 and
+   18 uA on every step, on the stiff 0.5 ohm supply. ``pd`` integrates with Gear.
