@@ -130,3 +130,14 @@ Loop sign
 Trapezoidal ringing in ``pd``
    With the trapezoidal rule and 10 ns steps the supply probe current alternated between 60 and
    18 uA on every step, on the stiff 0.5 ohm supply. ``pd`` integrates with Gear.
+
+Measurement
+-----------
+
+Slow corner's loop record refused as having no tone
+   The spectrum code first required the tone to be the strongest bin between fs/32 and
+   15 fs/32. At slow (``loop``) one bin of shaped noise near 7.6 MHz reached -7.0 dBFS against
+   the tone's -7.8 dBFS centre bin, which is normal for a 256-point record of a 1-bit loop whose
+   noise rises towards fs/2. The check now looks for the tone in the 4 to 6 MHz span only, where
+   a tone placed in the wrong band still fails (``tests/test_spectrum.py``). The same record then
+   gives -6.02 dBFS and 13.4 dB.

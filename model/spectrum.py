@@ -31,14 +31,15 @@ def _db(power):
 class Analysis:
     """Tone and noise figures of one record.
 
-    tone_hz must sit on a bin centre. The strongest line between fs/32 and 15 fs/32 must be the tone,
-    so that a tone in the wrong band, or a record with no tone, fails instead of giving a figure. The
-    search stops short of DC and fs/2, where (1 + z^-2)^2 puts its shaped noise peaks.
+    tone_hz must sit on a bin centre. The strongest bin of the signal span (band_hz, 4 to 6 MHz
+    unless given) must be the tone, so that a tone in the wrong band, or a record with no tone,
+    fails instead of giving a figure. The search stays inside that span because outside it the
+    shaped noise of a 1-bit loop can reach the tone's level in a single bin of a short record.
     """
 
     lobe = 1  # Hann main lobe of a bin-centred tone: k0 - 1 .. k0 + 1
 
-    def __init__(self, samples, fs_hz, tone_hz):
+    def __init__(self, samples, fs_hz, tone_hz, band_hz=(4e6, 6e6)):
         self.power = power_spectrum(samples)
         self.count = len(samples)
         self.fs_hz = float(fs_hz)
@@ -48,17 +49,23 @@ class Analysis:
             raise SpectrumError(f"tone {tone_hz:.6g} Hz is not on a bin centre (bin {exact:.4f})")
         if not 2 * self.lobe < self.tone_bin < len(self.power) - 1 - self.lobe:
             raise SpectrumError(f"tone bin {self.tone_bin} is outside the spectrum")
-        search = self.power.copy()
-        margin = self.count // 32
-        search[:margin] = 0
-        search[len(search) - margin :] = 0
-        strongest = int(np.argmax(search))
+        first, last = self._bin_range(*band_hz)
+        strongest = first + int(np.argmax(self.power[first : last + 1]))
         if abs(strongest - self.tone_bin) > self.lobe:
             raise SpectrumError(
-                f"strongest line is at {strongest * self.fs_hz / self.count / 1e6:.4f} MHz, "
-                f"not at the expected tone {tone_hz / 1e6:.4f} MHz"
+                f"strongest line of {band_hz[0] / 1e6:g} to {band_hz[1] / 1e6:g} MHz is at "
+                f"{strongest * self.fs_hz / self.count / 1e6:.4f} MHz, not at the expected tone "
+                f"{tone_hz / 1e6:.4f} MHz"
             )
         self.image_bin = self.count // 2 - self.tone_bin
+
+    def _bin_range(self, low_hz, high_hz):
+        """First and last bin whose centres lie in [low_hz, high_hz]."""
+        if not 0 <= low_hz < high_hz <= self.fs_hz / 2:
+            raise SpectrumError(f"band {low_hz:.6g} to {high_hz:.6g} Hz is not inside 0 to fs/2")
+        first = int(np.ceil(low_hz * self.count / self.fs_hz - 1e-9))
+        last = int(np.floor(high_hz * self.count / self.fs_hz + 1e-9))
+        return first, last
 
     def bin_hz(self, index):
         return index * self.fs_hz / self.count
@@ -74,13 +81,10 @@ class Analysis:
 
     def noise_power(self, low_hz, high_hz, exclude_image=False):
         """Power of the bins whose centres lie in [low_hz, high_hz], tone bins (and image bins) left out."""
-        if not 0 <= low_hz < high_hz <= self.fs_hz / 2:
-            raise SpectrumError(f"band {low_hz:.6g} to {high_hz:.6g} Hz is not inside 0 to fs/2")
         excluded = self._lobe_bins(self.tone_bin)
         if exclude_image:
             excluded |= self._lobe_bins(self.image_bin)
-        first = int(np.ceil(low_hz * self.count / self.fs_hz - 1e-9))
-        last = int(np.floor(high_hz * self.count / self.fs_hz + 1e-9))
+        first, last = self._bin_range(low_hz, high_hz)
         if self.tone_bin < first or self.tone_bin > last:
             raise SpectrumError("tone lies outside the noise band")
         bins = [k for k in range(first, last + 1) if k not in excluded]

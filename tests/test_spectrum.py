@@ -137,3 +137,13 @@ def test_ideal_loop_sign_and_notch():
     notch = power[2048 - 8 : 2048 + 8].sum() - power[2076:2085].sum()
     edge = power[1500:1516].sum()
     assert notch < edge / 100
+
+
+def test_shaped_noise_outside_the_span_does_not_count_as_the_tone():
+    # a short 1-bit record can put one bin of shaped noise above the tone near 7.6 MHz
+    count = 256
+    samples = sine(count, 65, 0.5) + sine(count, 97, 0.7)
+    analysis = Analysis(samples, FS, 65 * FS / count)
+    assert analysis.tone_dbfs() == pytest.approx(-6.02, abs=0.05)
+    with pytest.raises(SpectrumError, match="strongest line"):
+        Analysis(samples, FS, 65 * FS / count, band_hz=(4e6, 8e6))
