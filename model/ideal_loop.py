@@ -1,4 +1,4 @@
-"""The loop's difference equations with ideal blocks, as the architecture gives them.
+"""The loop's difference equations with ideal blocks.
 
 Signals are in units of the DAC level (0.8 V differential is 1.0). s[m] is the input sample taken
 in phase 1 of period m, and is dumped into stage 1 in phase 2 of period m + 1, so

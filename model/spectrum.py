@@ -96,7 +96,7 @@ class Analysis:
         return _db(self.tone_power()) - _db(self.noise_power(low_hz, high_hz, exclude_image))
 
     def snr_db(self, low_hz, high_hz):
-        """SNR in a band with the path image left out, as the specification's peak-SNR row counts it."""
+        """SNR in a band, with the path image left out."""
         return self.noise_below_tone_db(low_hz, high_hz, exclude_image=True)
 
     def image_dbc(self):

@@ -22,7 +22,7 @@ def test_ideal_bitstream_known_answer():
     assert len(bits) == 65536 and fs == FS
     analysis = Analysis(bits, fs, 16646 * FS / 65536)
     assert analysis.tone_dbfs() == pytest.approx(-3.0, abs=0.1)
-    # design review, finding 1: about 66 dB peak near -3 dBFS in 200 kHz for this loop
+    # the design review ("Peak SNR of 68 dB is out of reach"): about 66 dB near -3 dBFS in 200 kHz
     assert 65.0 < analysis.snr_db(4.9e6, 5.1e6) < 67.0
 
 

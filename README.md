@@ -21,10 +21,35 @@ ratios. The macro powers down between receive slots and wakes up in a defined nu
 
 ## Results
 
-Every figure names the run that made it. "Schematic" means transistors with estimated wire
-loads and junction areas; nothing is drawn or extracted yet. Model rows wait for the loop model.
+The figures come from `signoff run signoff/tatra.toml` in the CI run of commit f6ca2e6
+(28 minutes on 8 cores), and each row names the bench behind it. "Schematic" means transistors
+with estimated wire loads and junction areas; nothing is drawn or extracted yet. The model rows
+wait for the loop model and stand in `signoff/pending`.
 
-RESULTS_TABLE
+| Figure | Limit | Value | Corner | From | Run |
+|---|---|---|---|---|---|
+| Whole loop, tone level at typical (`loop_tone_tt`) | -7 to -5 dBFS | -6.05 dBFS | tt | schematic | `loop` at tt |
+| Whole loop, noise 4 to 6 MHz below the tone at typical (`loop_noise_tt`) | at least 12 dB | 16.3 dB | tt | schematic | `loop` at tt |
+| Whole loop, tone level (`loop_tone`) | -7 to -5 dBFS | -6.08 dBFS (worst) | tt, slow, fast | schematic | `loop` |
+| Whole loop, noise below the tone (`loop_noise`) | at least 12 dB | 13.4 dB (worst) | tt, slow, fast | schematic | `loop` |
+| Active power, converting (`power`) | at most 6 mW | 3.82 mW (references 0.004 mW apart) | tt | schematic | `loop` at tt |
+| First-integrator settling to 0.1% (`settling`) | at most 20 ns | 12.4 ns (worst) | every corner, -40 to 85 C | schematic | `settle` |
+| Power-down release to DVALID (`wake`) | at most 2 us | 1.47 us | every corner, -40 to 85 C | schematic | `wake` |
+| Bias error at DVALID (`wake_bias`) | at most 1% | 0.05% (worst) | every corner, -40 to 85 C | schematic | `wake` |
+| Power-down current (`pd_current`) | at most 5 uA | 0.12 uA | fast (binding) | schematic | `pd` |
+| OTA differential phase margin (`ota_pm`) | at least 60 deg | 64.3 deg (worst of four phases and stages) | every corner | schematic | `ota_loop` |
+| OTA common-mode phase margin (`ota_cm_pm`) | at least 45 deg | 74.9 deg (worst) | every corner | schematic | `ota_loop` |
+| Bias start-up (`bias_start`) | 0.99 to 1.01 | 0.9999 (worst) | every corner, -40 to 85 C | schematic | `startup` |
+| Peak SNR in 200 kHz (`peak_snr`) | at least 68 dB | not measured; the ideal loop gives 65.8 dB | | model (not built) | pending |
+| Path image, mismatch run (`image`) | at most -50 dBc | not measured | | model (not built) | pending |
+| IM3, two tones at -12 dBFS (`im3`) | at most -72 dBc | not measured | | model (not built) | pending |
+| Model against transistors, noise (`model_agreement_db`) | within 2 dB | not measured | tt | model (not built) | pending |
+| Sequencer bench failures (`seq_bench`) | 0 | 0 of 584 checks | | RTL | `seq_tb` |
+| Sequencer unknown outputs after reset (`seq_reset`) | 0 | 0 | | RTL and kit-cell netlist | `seq_reset` |
+| Sequencer setup / hold slack, slow (`seq_setup_slow`, `seq_hold_slow`) | at least 0 | 9.30 / 0.60 ns | ss, -40 C, 1.60 V Liberty | routed | `seq_flow` |
+| Sequencer setup / hold slack, fast (`seq_setup_fast`, `seq_hold_fast`) | at least 0 | 9.77 / 0.16 ns | ff, -40 C, 1.95 V Liberty | routed | `seq_flow` |
+| Sequencer router violations (`seq_route`) | 0 | 0 | | routed | `seq_flow` |
+| Schedule-change charge on a held input capacitor (own row) | at most 1 fC | 0.0011 fC (worst) | every corner | schematic | `clkgen` |
 
 The whole-loop rows come from one 256-point record, so they scatter with the tone's phase. The
 phase is fixed by a written rule, before any transistor run, on the project's ideal loop
@@ -34,6 +59,20 @@ the deck's timing (release at 205 ns, RST_INT falling 26 edges later) this is 28
 the ideal loop puts the noise 14.1 dB below the tone. Over the 360 phases the ideal figure has a
 mean of 14.2 dB, a standard deviation of 1.9 dB, and 12.8% of phases fall below 12 dB. The
 phase is never retuned.
+
+![Spectrum of the whole loop at tt](doc/loop_spectrum_tt.png)
+
+The whole-loop deck holds 566 MOSFETs (the OTAs, bias, comparator, clock generator, both
+networks and the output drivers; `seq` runs as SystemVerilog). It takes 450 to 520 timepoints a
+50 ns period (fast to slow), three times the plan's 150, because some 30 phase lines switch at staggered times
+around each clock edge. A MOSFET costs about 17 us of CPU per timepoint here rather than the
+planned 40, so a corner takes 21.5 CPU minutes alone at tt and 24 to 28 minutes with the rest
+of CI running beside it, and the bench allows 45.
+
+Open items besides the model rows: the OTA's open-loop gain is 58.6 dB at the centre of its
+swing at tt and 46 dB at its edge at fast, short of the plan's 60 dB budget (see
+`doc/failures.rst`); nothing is drawn yet; `peak_snr` cannot reach 68 dB with this loop (the
+ideal loop peaks near 66 dB).
 
 ## Sign-off
 
@@ -47,7 +86,7 @@ is an unchanged copy of the locked limits.
 
 | Command | What it does |
 |---|---|
-| `bash .ci/run` | builds everything, runs the tests and the whole sign-off (about 45 minutes on 8 cores) |
+| `bash .ci/run` | builds everything, runs the tests and the whole sign-off (28 minutes on 8 cores) |
 | `make loop_tt` | the whole loop at the typical corner, and its spectrum in `doc/loop_spectrum_tt.png` |
 
 `make` builds the gm/ID tables (`build/gmid/`) and the sequencer's Icarus model and kit-cell
