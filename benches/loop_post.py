@@ -14,14 +14,11 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from model import bitstream  # noqa: E402
+from model.ideal_loop import FS_HZ, PERIOD_S  # noqa: E402
+from model.loop_deck import DeckTiming  # noqa: E402
 from model.spectrum import Analysis, record  # noqa: E402
 
-FS_HZ = 20e6
-PERIOD_S = 1 / FS_HZ
-TONE_BIN = 65
-OUTPUTS = 320
-DROPPED = 64
-RECORD = 256
+DECK = DeckTiming()
 # currents of 0 V probes, positive into the macro
 COLUMNS = ["clk", "pd", "dout", "i_vdda", "i_vddd", "i_vrefp", "i_vrefn", "i_vcm"]
 REFERENCE_VOLTS = {"i_vrefp": 1.3, "i_vrefn": 0.5, "i_vcm": 0.9}
@@ -56,19 +53,19 @@ def output_bits(time, waves, vdd):
         raise PostError(f"expected one power-down release, found {len(releases)}")
     edges = crossings(time, waves["clk"], vdd / 2, rising=True)
     edges = edges[edges > releases[0]]
-    if len(edges) < OUTPUTS:
-        raise PostError(f"only {len(edges)} clock edges after the release, need {OUTPUTS}")
-    if np.max(np.abs(np.diff(edges[:OUTPUTS]) - PERIOD_S)) > 0.5e-9:
+    if len(edges) < DECK.outputs:
+        raise PostError(f"only {len(edges)} clock edges after the release, need {DECK.outputs}")
+    if np.max(np.abs(np.diff(edges[:DECK.outputs]) - PERIOD_S)) > 0.5e-9:
         raise PostError("clock period is not 50 ns")
 
     # the receiver samples DOUT on the falling edge
-    sample_times = edges[:OUTPUTS] + PERIOD_S / 2
+    sample_times = edges[:DECK.outputs] + PERIOD_S / 2
     if sample_times[-1] > time[-1]:
         raise PostError("run ends before the last output")
     levels = np.interp(sample_times, time, waves["dout"])
     if np.any(np.abs(levels - vdd / 2) < 0.2 * vdd):
         raise PostError("DOUT is between levels at a sampling instant")
-    return (levels > vdd / 2).astype(int), edges[:OUTPUTS]
+    return (levels > vdd / 2).astype(int), edges[:DECK.outputs]
 
 
 def mean_power_mw(time, current, volts, start, stop):
@@ -127,15 +124,17 @@ def count_mosfets(netlist_text, top_lines):
 
 def main():
     folder = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    if "SIGNOFF_VDD" not in os.environ:
+        raise PostError("SIGNOFF_VDD is not set, so the logic levels are unknown")
+    vdd = float(os.environ["SIGNOFF_VDD"])
     time, waves = read_wrdata(folder / "loop.txt", COLUMNS)
 
     bits, edges = output_bits(time, waves, vdd)
     bitstream.write(folder / "loop.bits", bits, FS_HZ, "whole loop, DOUT after power-down release")
-    samples = record(2.0 * bits - 1.0, DROPPED, RECORD)
-    analysis = Analysis(samples, FS_HZ, TONE_BIN * FS_HZ / RECORD)
+    samples = record(2.0 * bits - 1.0, DECK.dropped, DECK.length)
+    analysis = Analysis(samples, FS_HZ, DECK.tone_hz)
 
-    start, stop = edges[DROPPED], edges[-1] + PERIOD_S
+    start, stop = edges[DECK.dropped], edges[-1] + PERIOD_S
     power = mean_power_mw(time, waves["i_vdda"], vdd, start, stop)
     power += mean_power_mw(time, waves["i_vddd"], vdd, start, stop)
     reference = sum(mean_power_mw(time, waves[name], volts, start, stop)

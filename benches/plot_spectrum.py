@@ -12,18 +12,19 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from model import bitstream  # noqa: E402
+from model.loop_deck import DeckTiming  # noqa: E402
 from model.spectrum import Analysis, power_spectrum, record  # noqa: E402
 
-DROPPED, LENGTH, TONE_BIN = 64, 256, 65
+DECK = DeckTiming()
 
 
 def main():
     bits, fs = bitstream.read(sys.argv[1])
     title = sys.argv[3] if len(sys.argv) > 3 else "Whole loop, transistors, typical corner"
-    samples = record(bits, DROPPED, LENGTH)
-    analysis = Analysis(samples, fs, TONE_BIN * fs / LENGTH)
+    samples = record(bits, DECK.dropped, DECK.length)
+    analysis = Analysis(samples, fs, DECK.tone_hz)
     power = power_spectrum(samples)
-    freq = np.arange(len(power)) * fs / LENGTH / 1e6
+    freq = np.arange(len(power)) * fs / DECK.length / 1e6
 
     fig, axis = plt.subplots(figsize=(6.4, 3.6), dpi=100)
     axis.plot(freq, 10 * np.log10(np.maximum(power / 0.5, 1e-12)), lw=0.8, color="tab:blue")
