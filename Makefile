@@ -11,6 +11,7 @@ include mk/sizing.mk
 include mk/seq.mk
 include mk/layout.mk
 include mk/crossings.mk
+include mk/model.mk
 
 test:
 	bash .ci/run

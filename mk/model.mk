@@ -1,0 +1,30 @@
+# Loop model: the long runs, with their results kept in doc/
+
+PYTHON ?= python3
+MODEL_RUNS = build/signoff/tatra.sim.model/spec/model
+MM_RUNS = build/signoff/tatra.sim.model_mm/spec/model_mm
+LOOP_TT = build/signoff/tatra.sim.loop/spec/loop/tt
+
+.PHONY: model_corners sweep mc snr_attempts first_diff
+
+# model bench at the three corners (block simulations included)
+model_corners: layout
+	signoff sim signoff/tatra.toml model
+
+# SNR against input level at the three corners, on the parameters of those runs
+sweep: model_corners
+	$(PYTHON) -m model.sweep $(MODEL_RUNS) doc/snr_sweep.csv doc/snr_sweep.png
+
+# image of 200 mismatch samples at tt
+mc: layout
+	signoff sim signoff/tatra.toml model_mm --samples 200
+	$(PYTHON) -m model.mc_summary $(MM_RUNS) doc/image_mc.csv doc/image_mc.png
+
+# the three recorded attempts at the peak SNR row, on the tt parameters
+snr_attempts: model_corners
+	$(PYTHON) -m model.snr_attempts $(MODEL_RUNS)/tt doc/snr_attempts.csv
+
+# model against the transistor loop at tt (the loop run of `make loop_tt` or of CI): first
+# differing clock and both spectra
+first_diff: model_corners
+	$(PYTHON) -m model.compare $(LOOP_TT)/loop.bits $(MODEL_RUNS)/tt doc/model_vs_loop.txt doc/loop_vs_model_tt.png
