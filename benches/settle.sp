@@ -184,5 +184,9 @@ end
 
 echo "settle_ns = $&settle_ns"
 echo "step_error_pct = $&step_error_pct"
+
+* waveform for the datasheet's plot
+set wr_singlescale
+wrdata settle_wave.txt v(v1d) v(p1e) v(p2)
 .endc
 .end

@@ -80,5 +80,9 @@ echo "ia_valid_ma = $&ia_valid_ma"
 echo "ia_final_ma = $&ia_final_ma"
 echo "vbn_error_mv = $&vbn_error_mv"
 echo "vbp_error_mv = $&vbp_error_mv"
+
+* waveform for the datasheet's plot
+set wr_singlescale
+wrdata wake_wave.txt v(pd) v(dvalid) i(vprobe_a) v(xtop.vbn)
 .endc
 .end

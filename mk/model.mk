@@ -1,15 +1,17 @@
 # Loop model: the long runs, with their results kept in doc/
+# signoff sim exits non-zero when a row is missed, which these records must survive; a run that
+# gave no figures still stops the target at the script that reads them.
 
 PYTHON ?= python3
 MODEL_RUNS = build/signoff/tatra.sim.model/spec/model
 MM_RUNS = build/signoff/tatra.sim.model_mm/spec/model_mm
 LOOP_TT = build/signoff/tatra.sim.loop/spec/loop/tt
 
-.PHONY: model_corners sweep mc snr_attempts first_diff
+.PHONY: model_corners sweep mc snr_attempts first_diff waves
 
 # model bench at the three corners (block simulations included)
 model_corners: layout
-	signoff sim signoff/tatra.toml model
+	-signoff sim signoff/tatra.toml model
 
 # SNR against input level at the three corners, on the parameters of those runs
 sweep: model_corners
@@ -17,7 +19,7 @@ sweep: model_corners
 
 # image of 200 mismatch samples at tt
 mc: layout
-	signoff sim signoff/tatra.toml model_mm --samples 200
+	-signoff sim signoff/tatra.toml model_mm --samples 200
 	$(PYTHON) -m model.mc_summary $(MM_RUNS) doc/image_mc.csv doc/image_mc.png
 
 # the three recorded attempts at the peak SNR row, on the tt parameters
@@ -28,3 +30,12 @@ snr_attempts: model_corners
 # differing clock and both spectra
 first_diff: model_corners
 	$(PYTHON) -m model.compare $(LOOP_TT)/loop.bits $(MODEL_RUNS)/tt doc/model_vs_loop.txt doc/loop_vs_model_tt.png
+
+# datasheet waveforms: settling of the extracted res1 and wake-up, both at tt and 27 C
+SETTLE_RUN = build/signoff/res1.sim.settle/spec/settle/tt_temp_27.0
+WAKE_RUN = build/signoff/tatra.sim.wake/spec/wake/tt_temp_27.0
+waves: layout seq
+	-signoff sim signoff/res1.toml settle --corner tt --at temp=27
+	$(PYTHON) benches/plot_waves.py settle $(SETTLE_RUN) doc/settle_tt.png
+	-signoff sim signoff/tatra.toml wake --corner tt --at temp=27
+	$(PYTHON) benches/plot_waves.py wake $(WAKE_RUN) doc/wake_tt.png

@@ -78,9 +78,14 @@ def tone_stimulus(count, dbfs, freq_hz, phase_rad=0.3, envelope=()):
 
 
 def deck_figures(vvp, values, workdir):
-    """Noise below the tone for the whole-loop deck's stimulus, and its spread over tone phases."""
+    """Noise below the tone for the whole-loop deck's stimulus, and its spread over tone phases.
+
+    ngspice's transient has no device noise, so the model runs this record without its thermal
+    noise too, which keeps it comparable bit for bit with the transistor run."""
+    quiet = dict(values, r1_noise_v=0.0, r2_noise_v=0.0)
+
     def figure(phase_deg, name):
-        bits = sim.run(vvp, values, sim.deck_stimulus(DECK.dbfs, phase_deg), workdir, name)
+        bits = sim.run(vvp, quiet, sim.deck_stimulus(DECK.dbfs, phase_deg), workdir, name)
         analysis = Analysis(DECK.output_record(bits), FS_HZ, DECK.tone_hz)
         return analysis.noise_below_tone_db(4e6, 6e6), analysis.tone_dbfs()
 
@@ -110,11 +115,13 @@ def peak_snr(vvp, values, workdir):
 
 def two_tone(vvp, values, workdir):
     # Both products (4.905 and 5.055 MHz) in the band, and neither on a tone's folded third
-    # harmonic (20 MHz - 3 f) or image (10 MHz - f).
-    low = bin_tone(4.955e6, LONG)
-    high = low + bin_tone(50e3, LONG)
+    # harmonic (20 MHz - 3 f) or image (10 MHz - f). The record is four times the long one
+    # because on 2^16 points the noise in a product's bins is only a few dB under -72 dBc.
+    count = 4 * LONG
+    low = bin_tone(4.955e6, count)
+    high = low + bin_tone(50e3, count)
     amplitude = params.VREF_V * 10 ** (-12 / 20)
-    stimulus = sim.Stimulus(count=LONG, first_sample_s=0.0, period_s=1 / FS_HZ,
+    stimulus = sim.Stimulus(count=count, first_sample_s=0.0, period_s=1 / FS_HZ,
                             tones=[(amplitude, low, 0.3, 0.0), (amplitude, high, 1.1, 0.0)], envelope=[])
     bits = sim.run(vvp, values, stimulus, workdir, "two_tone")
     return im3_dbc(bits, FS_HZ, low, high)

@@ -5,7 +5,7 @@ import re
 
 import numpy as np
 
-from model import spice
+from model import ideal_loop, spice
 from model.params import VREF_V
 
 DECK = "coef.sp"
@@ -16,12 +16,52 @@ COLUMNS = ("time", "v1", "v2", "cm1", "cm2", "x", "p1e", "p1", "strb", "da", "db
 # x[k] is sampled in p1 of period k, d[n] is the bit of the path dumped in p2 of period n. The
 # levels and bits are the best-conditioned of many random draws whose ideal states all stay
 # within 0.45 V.
-PATTERN = {
-    "start_s": 55e-9,       # rising CLK edge that opens period 0
-    "period_s": 50e-9,
-    "x": [-0.6, -0.3, 0.3, 0.3, -0.3, -0.3, -0.3, 0.6, -0.6, -0.3, 0.3, -0.3, 0.3, 0.6, -0.3],
-    "d": [-1, -1, -1, 1, 1, 1, -1, -1, -1, -1, 1, -1, 1, -1, -1, 1],
-}
+def make_pattern(dumps, seed=7):
+    """Input levels and DAC bits for `dumps` dumps, drawn once with a fixed seed.
+
+    The inputs are random levels of +-0.2 and +-0.4 V differential, and the bits are the ones
+    that the ideal loop decides for them, so that the states stay in their normal range (random
+    bits let them grow into the OTA's bend). Each path's input weight, DAC weight and offset,
+    and each stage's dump and carry, still come out of the least squares apart, because the
+    inputs are random."""
+    rng = np.random.default_rng(seed)
+    levels = rng.choice([-0.4, -0.2, 0.2, 0.4], dumps - 1)
+    decisions, _, _ = ideal_loop.modulate(levels / VREF_V)
+    bits = np.concatenate(([-1.0, -1.0], decisions[:dumps - 2]))
+    return {
+        "start_s": 55e-9,       # rising CLK edge that opens period 0
+        "period_s": 50e-9,
+        "x": [float(value) for value in levels],
+        "d": [int(value) for value in bits],
+    }
+
+
+PATTERN = make_pattern(32)
+
+
+def pattern_include(pattern):
+    """PWL sources of the input and both DAC latches' bits, and the run's end, for coef.sp."""
+    x, d = pattern["x"], pattern["d"]
+
+    def pwl(name, node, levels):
+        """levels: (period whose p2 starts the level, value); the first one holds from t = 0."""
+        points = [f"0 {levels[0][1]}"]
+        for (_, before), (start, after) in zip(levels, levels[1:]):
+            time = f"t0+{start}*tper+30n"
+            points.append(f"{{{time}}} {before} {{{time}+tr}} {after}")
+        return f"{name} {node} 0 pwl(" + "\n+ ".join(points) + ")"
+
+    # level k holds from the p2 of period k - 1 on
+    inputs = [(k - 1, x[k]) for k in range(len(x))]
+    lines = [f".param tend={{t0+{len(d)}*tper+35n}}"]
+    lines.append(pwl("Vip", "vip_s", [(k, f"{0.9 + value / 2:.6g}") for k, value in inputs]))
+    lines.append(pwl("Vin", "vin_s", [(k, f"{0.9 - value / 2:.6g}") for k, value in inputs]))
+    for path, first in (("a", 1), ("b", 0)):
+        bits = [(k - 1, d[k]) for k in range(first, len(d), 2)]
+        lines.append(pwl(f"Vd{path}", f"d{path}_s", [(k, f"{{vdd*{(1 + bit) // 2}}}") for k, bit in bits]))
+        lines.append(pwl(f"Vd{path}b", f"d{path}b_s", [(k, f"{{vdd*{(1 - bit) // 2}}}") for k, bit in bits]))
+    return "\n".join(lines) + "\n"
+
 
 # circuit to model signs, from the circuit as designed
 # The networks integrate without inversion, so the model's v1 is v(o1n) - v(o1p), which is what
@@ -236,9 +276,8 @@ def measure(workdir, header, netlist):
     workdir.mkdir(parents=True, exist_ok=True)
     wave = workdir / WAVE_FILE
     wave.unlink(missing_ok=True)
-    params = {f"x_{k}": value for k, value in enumerate(PATTERN["x"])}
-    params.update({f"d_{k}": value for k, value in enumerate(PATTERN["d"])})
-    spice.run(DECK, "coef", workdir, header, netlist, params)
+    (workdir / "coef_pattern.inc").write_text(pattern_include(PATTERN))
+    spice.run(DECK, "coef", workdir, header, netlist)
     if not wave.is_file():
         raise FitError(f"{wave}: the deck wrote no waveform")
     return fit(wave, PATTERN)

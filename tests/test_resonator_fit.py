@@ -262,9 +262,22 @@ def test_bit_other_than_pattern_fails(tmp_path):
 
 def test_deck_uses_every_pattern_value():
     text = DECK.read_text()
-    assert {int(k) for k in re.findall(r"\bx_(\d+)\b", text)} == set(range(len(PATTERN["x"])))
-    assert {int(k) for k in re.findall(r"\bd_(\d+)\b", text)} == set(range(len(PATTERN["d"])))
+    assert ".include coef_pattern.inc" in text
     assert "wrdata " + resonator_fit.WAVE_FILE + " " + " ".join(resonator_fit.COLUMNS[1:]) in text
+    include = resonator_fit.pattern_include(PATTERN)
+
+    def levels(name):
+        body = re.search(rf"^{name} \S+ 0 pwl\((.*?)\)$", include, re.MULTILINE | re.DOTALL).group(1)
+        values = re.findall(r"(?:^0|\}) (\{vdd\*[01]\}|[-0-9.e]+)", body.replace("\n+", ""))
+        # initial value, then the value after each transition
+        return [values[0]] + values[2::2]
+
+    assert [float(v) for v in levels("Vip")] == pytest.approx([0.9 + x / 2 for x in PATTERN["x"]])
+    assert [float(v) for v in levels("Vin")] == pytest.approx([0.9 - x / 2 for x in PATTERN["x"]])
+    bits_a = [f"{{vdd*{(1 + bit) // 2}}}" for bit in PATTERN["d"][1::2]]
+    bits_b = [f"{{vdd*{(1 + bit) // 2}}}" for bit in PATTERN["d"][0::2]]
+    assert levels("Vda") == bits_a and levels("Vdb") == bits_b
+    assert f"tend={{t0+{len(PATTERN['d'])}*tper+35n}}" in include
 
 
 def test_netlist_without_start_nets_fails(tmp_path):

@@ -1,9 +1,9 @@
 * coef: per-path weights, dump shares, offsets and settling of res1 and res2
 
-* One period of reset, then data periods 0 to 15. The pattern arrives as parameters: x_k is the
-* differential input sampled in p1 of period k, and d_k the DAC bit of the path dumped in p2 of
-* period k (+1 puts VREFP on the P side).
-.param tper=50n tr=0.2n t0=55.4n tend={t0+16*tper+35n}
+* One period of reset, then the data periods of the pattern. x_k is the differential input sampled
+* in p1 of period k, and d_k the DAC bit of the path dumped in p2 of period k (+1 puts VREFP on the
+* P side).
+.param tper=50n tr=0.2n t0=55.4n
 
 * supplies and references
 Vdda vdda 0 {vdd}
@@ -43,76 +43,14 @@ Rs5 s5_s s5 500
 Xclk vddd 0 clk rst s0 s1 s2 s3 s4 s5 p1 p1b p2 p2b strb la lb
 + p1e p1eb sa sab sb sbb ta tab tb tbb dpa dpab dpb dpbb i0 i0b i1 i1b i2 i2b u0 u0b u1 u1b u2 u2b rs clkgen
 
-* input
-* Each level is set 30 ns into the period before its sample, in p2, when no input switch is on.
-Vip vip_s 0 pwl(0 {0.9+x_0/2}
-+ {t0+30n} {0.9+x_0/2} {t0+30n+tr} {0.9+x_1/2}
-+ {t0+1*tper+30n} {0.9+x_1/2} {t0+1*tper+30n+tr} {0.9+x_2/2}
-+ {t0+2*tper+30n} {0.9+x_2/2} {t0+2*tper+30n+tr} {0.9+x_3/2}
-+ {t0+3*tper+30n} {0.9+x_3/2} {t0+3*tper+30n+tr} {0.9+x_4/2}
-+ {t0+4*tper+30n} {0.9+x_4/2} {t0+4*tper+30n+tr} {0.9+x_5/2}
-+ {t0+5*tper+30n} {0.9+x_5/2} {t0+5*tper+30n+tr} {0.9+x_6/2}
-+ {t0+6*tper+30n} {0.9+x_6/2} {t0+6*tper+30n+tr} {0.9+x_7/2}
-+ {t0+7*tper+30n} {0.9+x_7/2} {t0+7*tper+30n+tr} {0.9+x_8/2}
-+ {t0+8*tper+30n} {0.9+x_8/2} {t0+8*tper+30n+tr} {0.9+x_9/2}
-+ {t0+9*tper+30n} {0.9+x_9/2} {t0+9*tper+30n+tr} {0.9+x_10/2}
-+ {t0+10*tper+30n} {0.9+x_10/2} {t0+10*tper+30n+tr} {0.9+x_11/2}
-+ {t0+11*tper+30n} {0.9+x_11/2} {t0+11*tper+30n+tr} {0.9+x_12/2}
-+ {t0+12*tper+30n} {0.9+x_12/2} {t0+12*tper+30n+tr} {0.9+x_13/2}
-+ {t0+13*tper+30n} {0.9+x_13/2} {t0+13*tper+30n+tr} {0.9+x_14/2})
-Vin vin_s 0 pwl(0 {0.9-x_0/2}
-+ {t0+30n} {0.9-x_0/2} {t0+30n+tr} {0.9-x_1/2}
-+ {t0+1*tper+30n} {0.9-x_1/2} {t0+1*tper+30n+tr} {0.9-x_2/2}
-+ {t0+2*tper+30n} {0.9-x_2/2} {t0+2*tper+30n+tr} {0.9-x_3/2}
-+ {t0+3*tper+30n} {0.9-x_3/2} {t0+3*tper+30n+tr} {0.9-x_4/2}
-+ {t0+4*tper+30n} {0.9-x_4/2} {t0+4*tper+30n+tr} {0.9-x_5/2}
-+ {t0+5*tper+30n} {0.9-x_5/2} {t0+5*tper+30n+tr} {0.9-x_6/2}
-+ {t0+6*tper+30n} {0.9-x_6/2} {t0+6*tper+30n+tr} {0.9-x_7/2}
-+ {t0+7*tper+30n} {0.9-x_7/2} {t0+7*tper+30n+tr} {0.9-x_8/2}
-+ {t0+8*tper+30n} {0.9-x_8/2} {t0+8*tper+30n+tr} {0.9-x_9/2}
-+ {t0+9*tper+30n} {0.9-x_9/2} {t0+9*tper+30n+tr} {0.9-x_10/2}
-+ {t0+10*tper+30n} {0.9-x_10/2} {t0+10*tper+30n+tr} {0.9-x_11/2}
-+ {t0+11*tper+30n} {0.9-x_11/2} {t0+11*tper+30n+tr} {0.9-x_12/2}
-+ {t0+12*tper+30n} {0.9-x_12/2} {t0+12*tper+30n+tr} {0.9-x_13/2}
-+ {t0+13*tper+30n} {0.9-x_13/2} {t0+13*tper+30n+tr} {0.9-x_14/2})
+* input and DAC bits
+* coef_pattern.inc is written into the run folder by model/resonator_fit.py from its pattern. Each
+* input level is set 30 ns into the period before its sample, in p2, when no input switch is on,
+* and a path's bit moves in p2 of the period before its dump, while the other path dumps, as the
+* comparator's DAC latches do.
+.include coef_pattern.inc
 Rip vip_s vinp 50
 Rin vin_s vinn 50
-
-* DAC bits
-* A path's bit moves in p2 of the period before its dump, while the other path dumps, as the
-* comparator's DAC latches do.
-Vda da_s 0 pwl(0 {vdd*(1+d_1)/2}
-+ {t0+2*tper+30n} {vdd*(1+d_1)/2} {t0+2*tper+30n+tr} {vdd*(1+d_3)/2}
-+ {t0+4*tper+30n} {vdd*(1+d_3)/2} {t0+4*tper+30n+tr} {vdd*(1+d_5)/2}
-+ {t0+6*tper+30n} {vdd*(1+d_5)/2} {t0+6*tper+30n+tr} {vdd*(1+d_7)/2}
-+ {t0+8*tper+30n} {vdd*(1+d_7)/2} {t0+8*tper+30n+tr} {vdd*(1+d_9)/2}
-+ {t0+10*tper+30n} {vdd*(1+d_9)/2} {t0+10*tper+30n+tr} {vdd*(1+d_11)/2}
-+ {t0+12*tper+30n} {vdd*(1+d_11)/2} {t0+12*tper+30n+tr} {vdd*(1+d_13)/2}
-+ {t0+14*tper+30n} {vdd*(1+d_13)/2} {t0+14*tper+30n+tr} {vdd*(1+d_15)/2})
-Vdab dab_s 0 pwl(0 {vdd*(1-d_1)/2}
-+ {t0+2*tper+30n} {vdd*(1-d_1)/2} {t0+2*tper+30n+tr} {vdd*(1-d_3)/2}
-+ {t0+4*tper+30n} {vdd*(1-d_3)/2} {t0+4*tper+30n+tr} {vdd*(1-d_5)/2}
-+ {t0+6*tper+30n} {vdd*(1-d_5)/2} {t0+6*tper+30n+tr} {vdd*(1-d_7)/2}
-+ {t0+8*tper+30n} {vdd*(1-d_7)/2} {t0+8*tper+30n+tr} {vdd*(1-d_9)/2}
-+ {t0+10*tper+30n} {vdd*(1-d_9)/2} {t0+10*tper+30n+tr} {vdd*(1-d_11)/2}
-+ {t0+12*tper+30n} {vdd*(1-d_11)/2} {t0+12*tper+30n+tr} {vdd*(1-d_13)/2}
-+ {t0+14*tper+30n} {vdd*(1-d_13)/2} {t0+14*tper+30n+tr} {vdd*(1-d_15)/2})
-Vdb db_s 0 pwl(0 {vdd*(1+d_0)/2}
-+ {t0+1*tper+30n} {vdd*(1+d_0)/2} {t0+1*tper+30n+tr} {vdd*(1+d_2)/2}
-+ {t0+3*tper+30n} {vdd*(1+d_2)/2} {t0+3*tper+30n+tr} {vdd*(1+d_4)/2}
-+ {t0+5*tper+30n} {vdd*(1+d_4)/2} {t0+5*tper+30n+tr} {vdd*(1+d_6)/2}
-+ {t0+7*tper+30n} {vdd*(1+d_6)/2} {t0+7*tper+30n+tr} {vdd*(1+d_8)/2}
-+ {t0+9*tper+30n} {vdd*(1+d_8)/2} {t0+9*tper+30n+tr} {vdd*(1+d_10)/2}
-+ {t0+11*tper+30n} {vdd*(1+d_10)/2} {t0+11*tper+30n+tr} {vdd*(1+d_12)/2}
-+ {t0+13*tper+30n} {vdd*(1+d_12)/2} {t0+13*tper+30n+tr} {vdd*(1+d_14)/2})
-Vdbb dbb_s 0 pwl(0 {vdd*(1-d_0)/2}
-+ {t0+1*tper+30n} {vdd*(1-d_0)/2} {t0+1*tper+30n+tr} {vdd*(1-d_2)/2}
-+ {t0+3*tper+30n} {vdd*(1-d_2)/2} {t0+3*tper+30n+tr} {vdd*(1-d_4)/2}
-+ {t0+5*tper+30n} {vdd*(1-d_4)/2} {t0+5*tper+30n+tr} {vdd*(1-d_6)/2}
-+ {t0+7*tper+30n} {vdd*(1-d_6)/2} {t0+7*tper+30n+tr} {vdd*(1-d_8)/2}
-+ {t0+9*tper+30n} {vdd*(1-d_8)/2} {t0+9*tper+30n+tr} {vdd*(1-d_10)/2}
-+ {t0+11*tper+30n} {vdd*(1-d_10)/2} {t0+11*tper+30n+tr} {vdd*(1-d_12)/2}
-+ {t0+13*tper+30n} {vdd*(1-d_12)/2} {t0+13*tper+30n+tr} {vdd*(1-d_14)/2})
 Rda da_s da 500
 Rdab dab_s dab 500
 Rdb db_s db 500

@@ -1,0 +1,90 @@
+Loop model
+==========
+
+The loop model is a real-number SystemVerilog model of the modulator (``model/tatra_loop.sv``,
+run in Icarus by ``model/sim.py``). It exists for the records that the transistor loop cannot
+give in CI time: peak SNR and IM3 on 2^16 and 2^18 points, the path image over a mismatch run,
+and overload. Its parameters are never typed in. Every run of the ``model`` and ``model_mm``
+benches first simulates the blocks at its corner or mismatch sample, through the header and
+netlist that signoff gives it (``res1`` drawn and extracted, the other cells schematic), and
+writes what it found to ``params.txt`` in its run folder.
+
+Equations
+---------
+
+The model keeps one module a block: the input ``sampler``, two instances of ``resonator``, the
+``comparator`` and the ``dac`` latches. Voltages are differential, d is +1 or -1, and p is the
+path (a samples in even periods, b in odd ones). In the period n each resonator computes
+
+.. code-block:: text
+
+   v1[n] = -r1_dump v1[n-2] - r1_in_p x_p[n-1] + r1_dac_p VREF d[n-2] + r1_off_p + r1_carry v1[n-1]
+   v2[n] = -r2_dump v2[n-2] - r2_in_p v1[n-2]  + r2_dac_p VREF d[n-2] + r2_off_p + r2_carry v2[n-1]
+   d[n]  = sgn(v2[n] + comp_offset_v + comp_hyst_v d[n-1] / 2)
+
+with VREF = 0.8 V. The three feedback capacitors K0, K1 and K2 are separate state registers and
+rotate as in the circuit. Each result is then bent by the OTA's gain curve,
+``v = v_lin (1 + 1/(A0 beta)) / (1 + 1/(A(v) beta))`` with ``1/A(v)`` growing with ``v^2`` from
+the centre gain to the gain at ``edge_v``, clipped at the measured swing ``clip_v``, and given
+thermal noise of rms ``noise_v`` from a fixed seed. The next stage and the comparator see
+``v[n] - settle (v[n] - v[n-1])``. The sampler takes each side of the input at
+``t_m - lag(v_side)``, where the lag of each path at VCM and its first- and second-order change
+with the side's voltage come from the input gates.
+
+With the ideal parameters of ``model/params.py`` the model's bitstream equals the ideal
+difference equations of ``model/ideal_loop.py`` bit for bit (``tests/test_model.py``).
+
+Where the parameters come from
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameters
+     - Deck (``benches/model/``)
+     - How
+   * - ``r?_in_p``, ``r?_dac_p``, ``r?_off_p``, ``r?_dump``, ``r?_carry``, ``r?_settle``
+     - ``coef.sp``
+     - ``res1``, ``res2``, ``clkgen`` and ``bias`` with the DAC bits and a random input pattern
+       driven from sources for 40 periods, fitted by least squares (``model/resonator_fit.py``).
+       The bits are those that the ideal loop would decide, so the states stay in their normal
+       range.
+   * - ``r?_a0_db``, ``r?_a_edge_db``, ``r?_clip_v``
+     - ``ota_curve.sp``
+     - the schematic ``ota`` with its output held at 65 levels by a DC feedback, gain at 10 Hz;
+       the swing is where the gain has fallen 20 dB below the centre
+   * - ``r?_beta``
+     - ``feedback_factor.sp``
+     - the capacitive divider at the virtual ground of the extracted ``res1`` and of ``res2`` in
+       the integration phase
+   * - ``comp_offset_v``, ``comp_hyst_v``
+     - ``comp_offset.sp``
+     - bisection of the decision threshold after a high and after a low decision, strobed at
+       20 MHz
+   * - ``lag_?_s``, ``lag_slope_s_per_v``, ``lag_curve_s_per_v2``
+     - ``sampler_lag.sp``
+     - each input gate's resistance on the extracted ``res1`` from 0.5 to 1.3 V, times its own
+       input capacitor, fitted over VCM +-0.2 V
+   * - ``r?_noise_v``
+     - ``noise.sp``
+     - an estimate: kT/C of the sampled, dumped and reset capacitors at the corner's
+       temperature, plus ``.noise`` of the OTA in one side's integrating network integrated
+       over 1 MHz to 10 GHz
+
+The noise figure is an estimate because ngspice has no periodic noise analysis and its devices
+are silent in a transient. The OTA term dominates the first resonator (290 uV against 100 uV
+of kT/C at tt, output-referred per integration).
+
+Benches
+-------
+
+``model`` (every corner) prints ``peak_snr_db`` (tone at 5.0800 MHz, 2^16 points, Hann,
+4.9 to 5.1 MHz with the image bins left out, best of 13 levels from -12 to -1 dBFS),
+``im3_dbc`` (two -12 dBFS tones at 4.955 and 5.005 MHz on 2^18 points, the larger product at
+4.905 or 5.055 MHz against one tone) and ``noise_below_tone_db`` for exactly the whole-loop
+deck's stimulus and record (tone phase 281 degrees, 320 outputs, 64 dropped, 256 Hann). That
+record is run without thermal noise, because the transistor transient has none either, and
+the spread of the same figure over 36 tone phases is printed beside it. It also prints the
+overload recovery (+3 dBFS for 200 clocks, then -6 dBFS) and the peak states at -3 dBFS.
+``model_mm`` repeats the block decks on each mismatch sample and prints ``image_dbc`` of a
+-6 dBFS tone at 5.0800 MHz.
