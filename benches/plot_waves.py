@@ -48,7 +48,7 @@ def wake(folder, out):
     top.set_ylabel("V")
     top.legend(fontsize=7, loc="center right")
     top.grid(alpha=0.3)
-    top.set_title(f"Wake-up at tt 27 C, schematic ({folder.name})", fontsize=9)
+    top.set_title(f"Wake-up at tt 27 C, res1 extracted ({folder.name})", fontsize=9)
     bottom.plot(time * 1e6, current * 1e3, lw=0.6, color="tab:red")
     bottom.set_ylabel("VDDA current (mA)")
     bottom.set_xlabel("Time (us)")

@@ -187,6 +187,114 @@ Trapezoidal ringing in ``pd``
    With the trapezoidal rule and 10 ns steps the supply probe current alternated between 60 and
    18 uA on every step, on the stiff 0.5 ohm supply. ``pd`` integrates with Gear.
 
+Loop model
+----------
+
+The figures in this section come from the ``model`` bench at commit 8df01ce (``signoff sim
+signoff/tatra.toml model``, all three corners) and its ``model_mm`` run of 20 samples, unless
+an entry names another run.
+
+Model bitstream parted from the transistors' at the first clock
+   ``make first_diff`` against the ``loop`` run at tt showed the first difference at the second
+   output after the reset. From the all-zero reset state the first decisions are taken on
+   states of a few hundred microvolts, so the model's injected thermal noise and its fitted
+   offsets of 0.1 mV decided them. ngspice's transient has no device noise, so the model now
+   runs the deck's record without its thermal noise. With the fitted offsets also at zero it
+   follows the transistors for 16 clocks, exactly as the ideal loop does, and the
+   noise-below-tone figures are compared, not the bits.
+
+Second resonator's fit off by 0.5 mV with a hand-made pattern
+   The first coefficient deck drove 16 periods of a hand-made input and bit pattern. Its fit
+   left 0.4 to 0.6 mV rms in the second resonator and 0.8 to 1.0 mV in the first, with 8
+   unknowns on 14 dumps, and large inputs with fixed bits pushed the states into the OTA's bend
+   when the pattern was made random. The deck now takes 32 periods whose bits are the ones that
+   the ideal loop decides for a random input, so the states stay in their normal range. The
+   second resonator then fits to 0.04 to 0.14 mV.
+
+First resonator's path weights scatter with the input pattern
+   The drawn first resonator still leaves 0.9 to 1.0 mV rms after the fit, and its path ratio
+   (in_a/dac_a)/(in_b/dac_b) - 1 comes out at +0.14, -0.06 and -0.24% for three 40-period
+   patterns at tt (seeds 7, 8 and 9) and between -1.0 and +1.0% for 32-period patterns at two
+   input scales. ``reltol=1e-4`` left the residual unchanged (1.046 mV), so it is not the
+   simulator's error. Per-capacitor dump and carry terms, the state of three periods back, the
+   inputs and DAC bits of the neighbouring periods, per-period offsets over the six-period
+   schedule and cubic terms each took at most a third of it. The model's image therefore
+   carries the fit's uncertainty of a few tenths of a percent in the path ratio, which is the
+   size of the image limit itself (0.63% is -50 dBc). The project's own ``path_weight`` row
+   measures the path ratio on transistors directly.
+
+Dump above one and carry of the other path's state
+   The fit gives each resonator a dump share above one and a term of about -1% of the previous
+   period's state (``r2``: dump 1.0223 and carry -2.5% at slow). When Ik falls at the end of
+   p1, the output-side integrate gate opens before the virtual-ground gate, whose PMOS sits on
+   the inverted IkB. The output gate's channel charge, which follows the output, then goes
+   through the held Kk into the still-connected virtual ground. Part stays on Kk (dump above
+   one) and part goes into the other path's next integration (carry). With the output-side
+   gates ideal in a development copy of ``p2p2`` the second resonator gave dump 0.9973 and
+   carry +0.03% at slow. This costs IM3 at slow (below). The fix was not taken (see the IM3
+   attempts).
+
+IM3 at slow over the specification's -72 dBc
+   ``im3`` gives -75.3 (tt), -68.4 (slow) and -79.8 dBc (fast). The ideal loop alone gives
+   -75.0 dBc for the same two tones, so the 1-bit loop's own intermodulation is 3 dB inside
+   the limit. With the slow corner's parameters and the dump and carry of both resonators set
+   ideal the model gives -72.9 dBc, and without the settling share -73.5 dBc. Attempts:
+
+   1. A record of 2^18 points instead of 2^16, because on 2^16 points the noise in a
+      product's bins is only a few dB under -72 dBc: -67.8 to -68.9 dBc at slow (first
+      coefficient deck). The bench keeps 2^18 points.
+   2. The virtual-ground integrate gates of ``p2p2`` as NMOS alone (48/0.15 um, nf 4), which
+      open first on the falling Ik edge: the second resonator's dump and carry at slow went
+      to 0.9983 and -0.19% (tt 0.9942, +0.28%; fast 0.9931, +0.47%), and the model with those
+      two figures gives -73.8 dBc and 64.1 dB peak SNR at slow. Not taken: with nf 4
+      ``ota_loop`` lost its operating point at slow, with nf 1 (64.9 degrees) ``settle`` on
+      the drawn first resonator went from 0.43 to 0.85% step error at slow, and a 24 um gate
+      left 59.5 degrees of margin.
+   3. The same change in ``p2p1`` (NMOS alone, 160/0.15 um, nf 16, schematic): the first
+      resonator's dump and carry at slow went from 1.0133 and -1.74% to 0.9989 and -0.33%. With
+      both resonators changed the model gives -71.5 dBc at slow, which is inside the scatter
+      of this chaotic figure. It needs a new layout of ``res1`` and was not drawn.
+
+   ``im3`` stays in ``signoff/pending`` with -68.4 dBc at slow.
+
+Path image over the specification's -50 dBc in some mismatch samples
+   ``model_mm`` on 20 samples at tt: -58.9 to -48.8 dBc, 7 samples over -50, mean -52.5 dBc
+   (nominal tt -52.2 dBc without mismatch). Attempts:
+
+   1. The first coefficient deck (16 periods, hand-made pattern): -61.5 to -48.4 dBc, 3 of 20
+      over.
+   2. The 32-period deck with the ideal loop's bits: -58.9 to -48.8 dBc, 7 of 20 over.
+   3. Analysis of the fit (the entry above): the first resonator's path ratio moves by up to
+      1% between input patterns, so the worst sample is set as much by the measurement as by
+      the circuit.
+
+   ``image`` stays in ``signoff/pending``. The mean over the run is a row of the project's own
+   (``image_mean``), and the planted model fault aims at it.
+
+Peak SNR under the specification's 68 dB
+   The ideal loop reaches 66.3 dB (tone at 5.08 MHz, 2^16 points, the bench's 13 levels), and
+   the model 63.0 (tt), 60.1 (slow) and 63.8 dB (fast). The OTA's sampled noise dominates the
+   first resonator (290 uV against 100 uV of kT/C output-referred per integration at tt, an
+   estimate from ``.noise``). Attempts, on the tt parameters (``make snr_attempts``,
+   ``doc/snr_attempts.csv``):
+
+   1. Twice the first resonator's capacitors with twice its OTA current, so that its noise
+      power halves at the same settling (``r1_noise_v`` over the square root of 2): 63.98 dB,
+      0.9 dB up. It would cost about 1.8 mW (the 6 mW row allows it) and twice the
+      first resonator's capacitor array (about 64,000 um2 more). Without any thermal noise the
+      model reaches 65.1 dB, so the capacitors cannot close the gap.
+   2. A finer level sweep, -4 to -0.25 dBFS in 0.25 dB steps: 63.04 dB, no gain over the 13
+      levels of the bench.
+   3. The second stage's coefficient c2 (its input and DAC weights scaled together, the
+      quantizer reading only the sign of v2): 63.02, 63.35 and 63.57 dB for 0.5, 1.5 and 2
+      times the drawn 0.5. A larger c2 makes the comparator's offset and the second stage's
+      noise smaller against v2, but at twice the coefficient v2 would reach about 1.2 V at
+      -3 dBFS, beyond the OTA's swing of 1.0 V, where the model clips it.
+
+   The best figure is 63.98 dB (attempt 1) at tt; the bench prints 60.1 dB at slow.
+
+   ``peak_snr`` stays in ``signoff/pending`` with its best figure.
+
 Measurement
 -----------
 

@@ -88,3 +88,65 @@ the spread of the same figure over 36 tone phases is printed beside it. It also 
 overload recovery (+3 dBFS for 200 clocks, then -6 dBFS) and the peak states at -3 dBFS.
 ``model_mm`` repeats the block decks on each mismatch sample and prints ``image_dbc`` of a
 -6 dBFS tone at 5.0800 MHz.
+
+Results
+-------
+
+From ``signoff sim signoff/tatra.toml model`` and ``model_mm`` (20 samples) at commit 8df01ce:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Peak SNR in 200 kHz (``peak_snr_db``)
+     - 63.0 dB at -3 dBFS
+     - 60.1 dB
+     - 63.8 dB
+   * - IM3, two tones at -12 dBFS (``im3_dbc``)
+     - -75.3 dBc
+     - -68.4 dBc
+     - -79.8 dBc
+   * - Noise below the tone, whole-loop input (``noise_below_tone_db``)
+     - 12.11 dB
+     - 11.29 dB
+     - 12.57 dB
+   * - Same figure, mean and deviation over 36 tone phases
+     - 14.16, 1.71 dB
+     - 13.28, 2.20 dB
+     - 14.28, 1.46 dB
+   * - Image of a -6 dBFS tone without mismatch
+     - -52.2 dBc
+     - -49.6 dBc
+     - -59.8 dBc
+   * - Overload recovery, +3 dBFS for 200 clocks then -6 dBFS
+     - 22 clocks
+     - 44 clocks
+     - 18 clocks
+   * - Peak v1, v2 and largest v1 step at -3 dBFS (differential)
+     - 0.62, 0.60, 1.02 V
+     - 0.65, 0.70, 1.05 V
+     - 0.62, 0.56, 1.04 V
+   * - CPU time of one run (block decks and model)
+     - 4.1 min
+     - 4.2 min
+     - 4.2 min
+
+The transistor loop gives 12.71 dB below the tone at tt (CI run of commit 0506c99), so the
+model agrees within 0.60 dB (``model_agreement_db``, limit 2 dB). The bits agree for the first
+clock only: from the all-zero reset state the first decisions are taken on states of a few
+hundred microvolts, where the fitted offsets of about 0.1 mV decide them. With those offsets
+set to zero the model follows the transistors for 16 clocks, as the ideal loop does.
+
+On the mismatch run the image is -58.9 to -48.8 dBc, with a mean of -52.5 dBc and 7 of 20
+samples over the specification's -50 dBc. The first resonator's path ratio, which sets the
+image, is only known to a few tenths of a percent from the fit (``doc/failures.rst``), which is
+the size of the limit itself. ``make mc`` records the 200-sample distribution in
+``doc/image_mc.csv``.
+
+The peak SNR falls short of the specification's 68 dB for two reasons. The ideal loop reaches
+only 66.3 dB on the same sweep, and the OTA's sampled noise costs 2 to 3 dB more. The slow
+corner loses another 3 dB, and IM3 misses there, because both resonators dump more than their
+state and carry part of the other path's state (``doc/failures.rst``).

@@ -15,11 +15,12 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 from model import params, sim  # noqa: E402
 from model.bench import LONG, bin_tone, tone_stimulus  # noqa: E402
-from model.figures import snr_db  # noqa: E402
+from model.spectrum import Analysis  # noqa: E402
 from model.ideal_loop import FS_HZ  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
-LEVELS_DBFS = [-80, -70, -60, -50, -40, -30, -24, -20, -16, -12, -10, -8, -6, -5, -4, -3, -2, -1, 0]
+LEVELS_DBFS = [-60, -50, -40, -30, -24, -20, -16, -12, -10, -8, -6, -5, -4, -3, -2, -1, 0]
+BAND_HZ = (4.9e6, 5.1e6)
 
 
 def main():
@@ -34,7 +35,9 @@ def main():
         curves[corner] = []
         for level in LEVELS_DBFS:
             bits = sim.run(vvp, values, tone_stimulus(LONG, level, freq), workdir / corner, f"level{level:+d}")
-            curves[corner].append(snr_db(bits, FS_HZ, freq))
+            # the tone must be the strongest line of the band itself, since at low levels the
+            # shaped noise outside it is stronger
+            curves[corner].append(Analysis(bits, FS_HZ, freq, band_hz=BAND_HZ).snr_db(*BAND_HZ))
         print(corner, " ".join(f"{level:+d}:{snr:.1f}" for level, snr in zip(LEVELS_DBFS, curves[corner])))
 
     with open(csv_path, "w") as out:

@@ -1,0 +1,133 @@
+Tatra-Twopath datasheet
+=======================
+
+Tatra-Twopath is an IF digitizer macro for a narrowband receiver on SKY130, with 1.8 V devices
+only. It is a fourth-order switched-capacitor bandpass delta-sigma modulator clocked at 20 MHz.
+Its noise notch sits at 5 MHz and its 1-bit output carries a 200 kHz band around it (4.9 to
+5.1 MHz, OSR 50). Each of its two resonators is a pseudo-2-path integrator: the even and odd
+samples are held on capacitors that take turns around one OTA, so the notch stays at fs/4
+whatever the capacitor ratios. The macro powers down between receive slots and is back to valid
+data within 2 us.
+
+Features
+--------
+
+- Fourth-order bandpass loop, NTF (1 + z^-2)^2, STF z^-4, 1-bit output at 20 MHz
+- Two pseudo-2-path resonators, one folded-cascode OTA each, common-centroid capacitor arrays
+- Differential input, 0 dBFS = 0.8 V peak differential, input sampled by transmission gates
+- Power-down with a defined wake-up: DVALID 30 clocks after PD falls
+- 4.2 mW at 1.8 V and 27 C while converting, 0.12 uA powered down at the fast, hot corner
+
+Ports and pin timing
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Port
+     - Direction
+     - Use
+   * - VDDA, VSSA
+     - supply
+     - analog, 1.7 to 1.9 V
+   * - VDDD, VSSD
+     - supply
+     - clocks and logic, same voltage as VDDA
+   * - INP, INN
+     - input
+     - differential IF input around VCM; 0 dBFS is 0.8 V peak differential
+   * - VCM
+     - input
+     - 0.9 V common-mode reference
+   * - VREFP, VREFN
+     - input
+     - 1.3 V and 0.5 V DAC references
+   * - CLK
+     - input
+     - 20 MHz, 50% duty; a period is CLK high (p1) then CLK low (p2)
+   * - PD
+     - input
+     - power-down, active high; must be high until the supplies are valid
+   * - DOUT
+     - output
+     - bitstream, 1 for d = +1; changes within 10 ns of the rising CLK edge, sample it on the
+       falling edge
+   * - DVALID
+     - output
+     - high once DOUT carries converted input
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Value
+   * - Supply, VDDA and VDDD
+     - 1.7 to 1.9 V
+   * - Temperature
+     - -40 to 85 C
+   * - Clock
+     - 20 MHz
+   * - References
+     - VREFP 1.3 V, VREFN 0.5 V, VCM 0.9 V, each through at most 10 ohm
+   * - Input source impedance
+     - 100 ohm a side (as simulated)
+
+Results
+-------
+
+The corners are ``tt`` (1.8 V, 27 C), ``slow`` (ss, high passives, 1.7 V, -40 C) and ``fast``
+(ff, low passives, 1.9 V, 85 C). "Model" means the loop model with parameters from block
+simulations at that corner (``doc/model.rst``), "extracted" means ``res1`` from its layout with
+the rest as schematic, and "schematic" means transistors with junction areas and estimated
+wire loads. Every figure names the run that made it. RUNS_SENTENCE
+
+.. include:: results_table.rst
+
+Power-down and wake-up
+----------------------
+
+While PD is high the bias generator is off with its gates at the rails, the OTAs and the
+comparator carry no current and the sequencer holds both resonators in reset. When PD falls the
+bias starts, the sequencer counts 24 clocks after a two-flop synchronizer, releases the
+resonators and raises DVALID four clocks later, when the first sampled input reaches DOUT.
+At every corner and at -40, 27 and 85 C DVALID rises at most 1.47 us after PD falls, with
+the analog supply current then within 0.12% of its final value (``wake``, CI run below). Powered
+down with the clock stopped and the references disconnected, the macro draws 0.12 uA at the
+fast, hot corner (``pd``). The plot is ``make waves`` (``signoff sim signoff/tatra.toml wake
+--corner tt --at temp=27`` at commit 8df01ce).
+
+.. image:: wake_tt.png
+   :width: 500
+
+Curves
+------
+
+SNR against input level, loop model at the three corners (``make sweep``, parameters of ``signoff sim signoff/tatra.toml model`` at commit 8df01ce):
+
+.. image:: snr_sweep.png
+   :width: 500
+
+Whole loop on transistors at tt against the model on the same input (``make first_diff``,
+``loop`` at tt by ``signoff sim`` and ``model`` at commit 8df01ce):
+
+.. image:: loop_vs_model_tt.png
+   :width: 500
+
+Path image over 200 mismatch samples at tt (``make mc``, MC_RUN):
+
+.. image:: image_mc.png
+   :width: 500
+
+Settling of the extracted first resonator at tt, 27 C (``make waves``, ``signoff sim signoff/res1.toml settle --corner tt --at temp=27`` at commit 8df01ce):
+
+.. image:: settle_tt.png
+   :width: 500
+
+Layout of the first resonator (``make layout``), 185.0 x 345.8 um:
+
+.. image:: res1_layout.png
+   :width: 400

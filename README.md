@@ -21,14 +21,17 @@ ratios. The macro powers down between receive slots and wakes up in a defined nu
 
 ## Results
 
-The figures come from `signoff run signoff/tatra.toml` and `signoff run signoff/res1.toml` in
-one `bash .ci/run` on a fresh clone of commit 0506c99 with an empty HOME (2742 s on 8 cores,
-exit 0, both configurations SIGNOFF OPEN). Later commits change documents only. "Schematic" means transistors with
+The transistor figures come from `signoff run signoff/tatra.toml` and `signoff run
+signoff/res1.toml` in one `bash .ci/run` on a fresh clone of commit 0506c99 with an empty HOME
+(2742 s on 8 cores, exit 0, both configurations SIGNOFF OPEN); the circuits have not changed
+since. The model figures come from `signoff sim signoff/tatra.toml model` and `model_mm`
+(20 samples) at commit 8df01ce. `doc/datasheet.rst` has the table per corner. "Schematic" means transistors with
 junction areas and estimated wire loads; "extracted" means `res1` from its layout
 (`doc/layout.rst`), Magic's capacitance extraction with the parallel fingers of each MOSFET
 merged (`layout/merge_fingers.py`). Every deck that holds `res1` simulates it extracted, so the
-whole loop and `settle` are extracted in `res1` and schematic elsewhere. The model rows wait for
-the loop model and stand in `signoff/pending` with every other miss.
+whole loop, `settle`, `wake`, `pd` and `clkgen` are extracted in `res1` and schematic elsewhere. The loop model
+(`doc/model.rst`) takes its parameters from block simulations at each corner and mismatch
+sample. Every miss stands in `signoff/pending`.
 
 | Figure | Limit | Value | Corner | From | Run |
 |---|---|---|---|---|---|
@@ -39,9 +42,9 @@ the loop model and stand in `signoff/pending` with every other miss.
 | Active power, converting (`power`) | at most 6 mW | 4.18 mW (references 0.001 mW apart) | tt | extracted res1 | `loop` at tt |
 | First-integrator settling to 0.1% (`settling`), both configurations | at most 20 ns | 17.95 to 21.32 ns, missed at tt and slow (pending) | every corner, -40 to 85 C | extracted res1 | `settle` |
 | End value against the ideal step (`settle_step_error`, own row) | at most 1% | 0.73% (worst) | every corner, -40 to 85 C | extracted res1 | `settle` |
-| Power-down release to DVALID (`wake`) | at most 2 us | 1.47 us | every corner, -40 to 85 C | schematic | `wake` |
-| Bias error at DVALID (`wake_bias`) | at most 1% | 0.12% (worst) | every corner, -40 to 85 C | schematic | `wake` |
-| Power-down current (`pd_current`) | at most 5 uA | 0.12 uA | fast (binding) | schematic | `pd` |
+| Power-down release to DVALID (`wake`) | at most 2 us | 1.47 us | every corner, -40 to 85 C | extracted res1 | `wake` |
+| Bias error at DVALID (`wake_bias`) | at most 1% | 0.12% (worst) | every corner, -40 to 85 C | extracted res1 | `wake` |
+| Power-down current (`pd_current`) | at most 5 uA | 0.12 uA | fast (binding) | extracted res1 | `pd` |
 | OTA differential phase margin (`ota_pm`) | at least 60 deg | 63.8 deg (worst: res2, sampling phase, slow) | every corner | schematic with res1's extracted wiring | `ota_loop` |
 | OTA common-mode phase margin (`ota_cm_pm`) | at least 45 deg | 85.3 deg (worst) | every corner | schematic | `ota_loop` |
 | OTA gain at the centre (`ota_gain`, own row) | at least 60 dB | 57.8 to 61.6 dB, 6 of 12 under (pending) | every corner at 1.7/1.9 V, -40/85 C | schematic | `ota_ac` |
@@ -51,10 +54,11 @@ the loop model and stand in `signoff/pending` with every other miss.
 | Path mismatch, input weight (`path_in_err`, own row) | at most 0.63% | 0.59% worst of 20 samples | tt, 20 samples | schematic | `path_weight` |
 | Schedule-change charge on a held capacitor (`clk_held_charge`, own row) | at most 1 fC | 1.3 to 5.8 fC (pending; 0.0003 fC with res1 schematic) | every corner | extracted res1 | `clkgen` |
 | Dead times p1 to p2 / p2 to p1 (own rows) | at least 0.3 ns | 0.43 / 0.41 ns (worst, fast) | every corner | extracted res1 | `clkgen` |
-| Peak SNR in 200 kHz (`peak_snr`) | at least 68 dB | not measured; the ideal loop gives 65.8 dB | | model (not built) | pending |
-| Path image, mismatch run (`image`) | at most -50 dBc | not measured | | model (not built) | pending |
-| IM3, two tones at -12 dBFS (`im3`) | at most -72 dBc | not measured | | model (not built) | pending |
-| Model against transistors, noise (`model_agreement_db`) | within 2 dB | not measured | tt | model (not built) | pending |
+| Peak SNR in 200 kHz (`peak_snr`) | at least 68 dB | 63.0 / 60.1 / 63.8 dB at tt / slow / fast (pending; the ideal loop gives 66.3 dB) | every corner | model | `model` |
+| Path image, mismatch run (`image`) | at most -50 dBc | -48.8 dBc worst of 20 samples, 7 over (pending) | tt, 20 samples | model | `model_mm` |
+| Path image, mean of the mismatch run (`image_mean`, own row) | at most -50 dBc | -52.5 dBc | tt, 20 samples | model | `model_mm` |
+| IM3, two tones at -12 dBFS (`im3`) | at most -72 dBc | -75.3 / -68.4 / -79.8 dBc at tt / slow / fast (pending) | every corner | model | `model` |
+| Model against transistors, noise below the tone (`model_agreement_db`) | within 2 dB | 0.60 dB (model 12.11 dB, transistors 12.71 dB) | tt | model and extracted res1 | `model`, `loop` |
 | Sequencer bench failures (`seq_bench`) | 0 | 0 of 584 checks | | RTL | `seq_tb` |
 | Sequencer unknown outputs after reset (`seq_reset`) | 0 | 0 | | RTL and kit-cell netlist | `seq_reset` |
 | Sequencer setup / hold slack, slow (`seq_setup_slow`, `seq_hold_slow`) | at least 0 | 9.30 / 0.60 ns | ss, -40 C, 1.60 V Liberty | routed | `seq_flow` |
@@ -106,6 +110,12 @@ is an unchanged copy of the locked limits.
 | `make layout` | draws `res1` into `build/gds/res1.gds`, writes `doc/res1_layout.png`, extracts it and merges its fingers |
 | `make crossings` | runs the block benches at the crossed corners of the supply and temperature ranges and rewrites the table in `doc/corners.rst` (outside CI) |
 | `make loop_tt` | the whole loop at the typical corner, and its spectrum in `doc/loop_spectrum_tt.png` |
+| `make model_corners` | the `model` bench at the three corners (block simulations, then the loop model) |
+| `make sweep` | SNR against input level at the three corners, `doc/snr_sweep.csv` and `.png` |
+| `make mc` | `model_mm` on 200 mismatch samples, `doc/image_mc.csv` and `.png` |
+| `make snr_attempts` | the recorded attempts at the peak SNR row, `doc/snr_attempts.csv` |
+| `make first_diff` | model against the `loop` run at tt (run `make loop_tt` first): first differing clock and both spectra, `doc/model_vs_loop.txt` and `doc/loop_vs_model_tt.png` |
+| `make waves` | the settling and wake-up waveforms of the datasheet |
 
 `make` builds the gm/ID tables (`build/gmid/`), the sequencer's Icarus model and kit-cell
 netlist (`build/seq/`) and the layout of `res1`. `make loop_tt` needs matplotlib, which
@@ -148,6 +158,8 @@ for the `wake` and `pd` decks (`build/seq/seq_hd.spice`).
 
 ## Documents
 
+- `doc/datasheet.rst`: the macro's datasheet, with its results per corner and main curves.
+- `doc/model.rst`: the loop model, its equations and where each parameter comes from.
 - `doc/design_review.rst`: the review of the plan, finding by finding.
 - `doc/failures.rst`: each design failure met, with cause and fix.
 - `doc/ota.rst`, `doc/bias.rst`, `doc/comp.rst`, `doc/p2p.rst`, `doc/clkgen.rst`: the blocks,
@@ -159,7 +171,7 @@ for the `wake` and `pd` decks (`build/seq/seq_hd.spice`).
 
 `cells/` hand-written SPICE, one block a file; `layout/` the gdstk script of `res1`; `benches/` ngspice decks and their post scripts; `crossings/` the configuration of the crossed corners;
 `sizing/` gm/ID tables and sizing scripts; `rtl/` SystemVerilog; `model/` the ideal loop, the
-spectrum code and the tone-phase rule; `flow/seq/` the sequencer's synthesis and OpenROAD flow;
+spectrum code, the tone-phase rule and the SystemVerilog loop model with its benches; `flow/seq/` the sequencer's synthesis and OpenROAD flow;
 `tests/` unit tests, logic benches, test cases (`tests/cases/`, written by the project) and
 planted faults (`tests/faults/`); `signoff/` the configuration, its locked limits and the
 pending list.
