@@ -23,7 +23,8 @@ named by bench and corner of ``signoff run signoff/tatra.toml`` unless another c
      - None possible within the loop. The budget is 66 dB ideal and 65 dB at the worst corner, and
        the ``peak_snr`` row stays in ``signoff/pending`` with its best figure.
      - ``tests/test_spectrum.py::test_ideal_bitstream_known_answer`` (65.8 dB at -3 dBFS,
-       2^16 points); the ``model`` bench once built.
+       2^16 points); ``model`` (63.0, 60.1 and 63.8 dB at tt, slow and fast; ``make
+       snr_attempts`` for the three recorded attempts).
    * - 2
      - With Co1 = 2 Ci1 the first resonator swings 0.62 V per side and steps 1.0 V between
        periods, beyond a folded cascode at 1.7 V and -40 C.
@@ -42,14 +43,16 @@ named by bench and corner of ``signoff run signoff/tatra.toml`` unless another c
      - Reset noise of the rotating feedback capacitors was left out of the noise budget.
      - Eats margin
      - The budget uses 24 kT/(OSR Ci1) with Ci1 = 0.5 pF.
-     - The ``model`` bench (not built yet, pending).
+     - ``model`` prints the noise of each stage by source (kT/C and OTA, an estimate from
+       ``.noise``); the OTA dominates the first resonator, 290 against 100 uV at tt.
    * - 5
      - A small input transmission gate has 1 kohm at 0.9 V at the slow corner, and its
        signal-dependent lag gives IM3 of -69.6 dBc.
      - Breaks IM3 at slow
      - Input gates sized for at most 250 ohm at 0.9 V at the slow corner.
-     - ``sampler_ron`` at every corner (166 ohm at 0.9 V at slow); ``model`` and ``model_mm`` once
-       built.
+     - ``sampler_ron`` at every corner (166 ohm at 0.9 V at slow); ``model`` and ``model_mm``
+       take each path's lag and its change with the level from the drawn gates, and ``im3``
+       runs at every corner.
    * - 6
      - Faults aimed at the loop would double the longest run, and the loop run could pass
        signoff's time-out.
@@ -60,7 +63,7 @@ named by bench and corner of ``signoff run signoff/tatra.toml`` unless another c
      - An unclipped loop never recovers from a +3 dBFS overload.
      - User-visible, no row
      - The model clips each resonator at its measured swing and gets an overload run.
-     - The ``model`` bench (not built yet, pending).
+     - ``model`` prints the recovery: 22, 44 and 18 clocks at tt, slow and fast.
    * - 8
      - DVALID at the fall of RST_INT flags four outputs made from the reset state.
      - Minor
@@ -144,5 +147,7 @@ named by bench and corner of ``signoff run signoff/tatra.toml`` unless another c
        on average.
      - Breaks ``model_agreement_db`` at random
      - Left to the loop model, which must follow the transistor loop sample by sample.
-     - ``model`` (not built yet, pending).
+     - ``model_agreement_db`` (0.60 dB at tt); ``make first_diff``: the bits part at the
+       second clock, on fitted offsets of 0.1 mV, and after 16 clocks with those at zero,
+       as with the ideal loop (``doc/model.rst``).
 
