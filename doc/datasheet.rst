@@ -117,7 +117,7 @@ Whole loop on transistors at tt against the model on the same input (``make firs
 .. image:: loop_vs_model_tt.png
    :width: 500
 
-Path image over 200 mismatch samples at tt (``make mc``, MC_RUN):
+Path image over 200 mismatch samples at tt (``make mc``, ``signoff sim signoff/tatra.toml model_mm --samples 200`` at commit 8df01ce: mean -52.2 dBc, standard deviation 3.2 dB, worst -45.3 dBc, 57 of 200 over -50 dBc):
 
 .. image:: image_mc.png
    :width: 500
