@@ -268,7 +268,9 @@ Path image over the specification's -50 dBc in some mismatch samples
       1% between input patterns, so the worst sample is set as much by the measurement as by
       the circuit.
 
-   ``image`` stays in ``signoff/pending``. The mean over the run is a row of the project's own
+   ``make mc`` (200 samples, same commit) gives a mean of -52.2 dBc, a standard deviation of
+   3.2 dB and -45.3 dBc worst, with 57 samples over -50 dBc. ``image`` stays in
+   ``signoff/pending``. The mean over the run is a row of the project's own
    (``image_mean``), and the planted model fault aims at it.
 
 Peak SNR under the specification's 68 dB

@@ -144,7 +144,8 @@ On the mismatch run the image is -58.9 to -48.8 dBc, with a mean of -52.5 dBc an
 samples over the specification's -50 dBc. The first resonator's path ratio, which sets the
 image, is only known to a few tenths of a percent from the fit (``doc/failures.rst``), which is
 the size of the limit itself. ``make mc`` records the 200-sample distribution in
-``doc/image_mc.csv``.
+``doc/image_mc.csv``: mean -52.2 dBc, standard deviation 3.2 dB, worst -45.3 dBc, and 57
+samples over -50 dBc.
 
 The peak SNR falls short of the specification's 68 dB for two reasons. The ideal loop reaches
 only 66.3 dB on the same sweep, and the OTA's sampled noise costs 2 to 3 dB more. The slow
