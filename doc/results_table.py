@@ -98,7 +98,7 @@ def main():
         cells = []
         for corner in CORNERS:
             figures = values[name].get(corner)
-            cells.append(f"{worst(spec, figures):.4g}" if figures else "")
+            cells.append(f"{worst(spec, figures):.4g}" if figures else "n/a")
         lines += [f"   * - ``{name}``", f"     - {limit_text(spec)}"]
         lines += [f"     - {cell}" for cell in cells]
         lines.append(f"     - {SOURCE.get(bench, 'transistors')} (``{bench}``)")
