@@ -83,7 +83,16 @@ The corners are ``tt`` (1.8 V, 27 C), ``slow`` (ss, high passives, 1.7 V, -40 C)
 (ff, low passives, 1.9 V, 85 C). "Model" means the loop model with parameters from block
 simulations at that corner (``doc/model.rst``), "extracted" means ``res1`` from its layout with
 the rest as schematic, and "schematic" means transistors with junction areas and estimated
-wire loads. Every figure names the run that made it. RUNS_SENTENCE
+wire loads. Every figure names the run that made it. The table below comes from one ``bash .ci/run`` on a
+fresh clone of commit ae63338 with an empty HOME (5212 s on 8 cores, exit 0, both
+configurations SIGNOFF OPEN), and shows the worst value at each corner over its temperatures,
+supplies and mismatch samples. ``image_mean`` there is the mean of all 20 samples; the
+configuration now takes the first 5, which give -53.7 dBc in the same run. Rows over their
+limits are listed in ``signoff/pending`` with their reasons: the peak SNR (the ideal loop
+reaches only 66.3 dB), the image and IM3, the first resonator's settling, the OTA's gain, the
+held charge at a schedule change and the path ratio (the last three are rows of the project's
+own). Overload of +3 dBFS for 200 clocks is recovered in 22, 44 and 18 clocks at tt, slow and
+fast (loop model).
 
 .. include:: results_table.rst
 

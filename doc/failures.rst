@@ -273,6 +273,15 @@ Path image over the specification's -50 dBc in some mismatch samples
    ``signoff/pending``. The mean over the run is a row of the project's own
    (``image_mean``), and the planted model fault aims at it.
 
+Model figures move between two builds of one commit
+   The CI run of commit ae63338 gave 63.6, 60.6 and 63.7 dB peak SNR, -73.7, -68.7 and -79.1 dBc
+   IM3 and 12.80 dB for the deck's record at tt, where the development run of the same benches
+   gave 63.0, 60.1, 63.8 dB, -75.3, -68.4, -79.8 dBc and 12.11 dB. Magic's extraction of the
+   freshly drawn ``res1`` differs in the last digits of some coupling capacitors between builds
+   (1.7089e-16 against 1.7079e-16 F between DPA and TB), which moves the fitted weights by about
+   1e-5, and a 1-bit loop's figures are chaotic in its parameters. No fix; each figure names its
+   run, and the spread over tone phases is printed beside the compared one.
+
 Peak SNR under the specification's 68 dB
    The ideal loop reaches 66.3 dB (tone at 5.08 MHz, 2^16 points, the bench's 13 levels), and
    the model 63.0 (tt), 60.1 (slow) and 63.8 dB (fast). The OTA's sampled noise dominates the

@@ -92,7 +92,7 @@ overload recovery (+3 dBFS for 200 clocks, then -6 dBFS) and the peak states at 
 Results
 -------
 
-From ``signoff sim signoff/tatra.toml model`` and ``model_mm`` (20 samples) at commit 8df01ce:
+From the CI run of commit ae63338 (``bash .ci/run`` on a fresh clone):
 
 .. list-table::
    :header-rows: 1
@@ -102,46 +102,47 @@ From ``signoff sim signoff/tatra.toml model`` and ``model_mm`` (20 samples) at c
      - slow
      - fast
    * - Peak SNR in 200 kHz (``peak_snr_db``)
-     - 63.0 dB at -3 dBFS
-     - 60.1 dB
-     - 63.8 dB
+     - 63.6 dB
+     - 60.6 dB
+     - 63.7 dB
    * - IM3, two tones at -12 dBFS (``im3_dbc``)
-     - -75.3 dBc
-     - -68.4 dBc
-     - -79.8 dBc
+     - -73.7 dBc
+     - -68.7 dBc
+     - -79.1 dBc
    * - Noise below the tone, whole-loop input (``noise_below_tone_db``)
-     - 12.11 dB
-     - 11.29 dB
-     - 12.57 dB
+     - 12.80 dB
+     - 12.89 dB
+     - 14.72 dB
    * - Same figure, mean and deviation over 36 tone phases
-     - 14.16, 1.71 dB
-     - 13.28, 2.20 dB
-     - 14.28, 1.46 dB
+     - 14.30, 1.58 dB
+     - 13.42, 2.26 dB
+     - 14.71, 1.82 dB
    * - Image of a -6 dBFS tone without mismatch
-     - -52.2 dBc
-     - -49.6 dBc
-     - -59.8 dBc
+     - -51.9 dBc
+     - -49.8 dBc
+     - -59.7 dBc
    * - Overload recovery, +3 dBFS for 200 clocks then -6 dBFS
      - 22 clocks
      - 44 clocks
      - 18 clocks
-   * - Peak v1, v2 and largest v1 step at -3 dBFS (differential)
-     - 0.62, 0.60, 1.02 V
-     - 0.65, 0.70, 1.05 V
-     - 0.62, 0.56, 1.04 V
-   * - CPU time of one run (block decks and model)
+   * - CPU time of one run under CI load (block decks and model)
      - 4.1 min
-     - 4.2 min
-     - 4.2 min
+     - 4.1 min
+     - 4.0 min
 
-The transistor loop gives 12.71 dB below the tone at tt (CI run of commit 0506c99), so the
-model agrees within 0.60 dB (``model_agreement_db``, limit 2 dB). The bits agree for the first
+A development run of the same benches at commit 8df01ce gave 63.0, 60.1 and 63.8 dB, -75.3,
+-68.4 and -79.8 dBc, and 12.11 dB at tt; the two builds differ only in the last digits of
+``res1``'s extraction (``doc/failures.rst``). At -3 dBFS v1 peaks at 0.62 V and v2 at 0.60 V
+differential at tt, and v1's largest step is 1.02 V (development run).
+
+The transistor loop gives 12.71 dB below the tone at tt in the same CI run, so the model agrees
+within 0.09 dB (``model_agreement_db``, limit 2 dB; 0.60 dB in the development run). The bits agree for the first
 clock only: from the all-zero reset state the first decisions are taken on states of a few
 hundred microvolts, where the fitted offsets of about 0.1 mV decide them. With those offsets
 set to zero the model follows the transistors for 16 clocks, as the ideal loop does.
 
-On the mismatch run the image is -58.9 to -48.8 dBc, with a mean of -52.5 dBc and 7 of 20
-samples over the specification's -50 dBc. The first resonator's path ratio, which sets the
+On the mismatch run of CI the image is -59.1 to -48.8 dBc, with a mean of -52.4 dBc and 7 of
+20 samples over the specification's -50 dBc. The first resonator's path ratio, which sets the
 image, is only known to a few tenths of a percent from the fit (``doc/failures.rst``), which is
 the size of the limit itself. ``make mc`` records the 200-sample distribution in
 ``doc/image_mc.csv``: mean -52.2 dBc, standard deviation 3.2 dB, worst -45.3 dBc, and 57

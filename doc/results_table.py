@@ -27,7 +27,7 @@ SOURCE = {
     "startup": "schematic",
     "path_weight": "schematic",
     "model": "model",
-    "model_mm": "model, 20 mismatch samples",
+    "model_mm": "model, mismatch run",
 }
 
 
@@ -47,7 +47,7 @@ def read_values(paths):
     for path in paths:
         with open(path) as handle:
             for record in csv.DictReader(handle):
-                corner = record["where"].split()[0]
+                corner = record["where"].split()[0].rstrip(",")
                 values.setdefault(record["row"], {}).setdefault(corner, []).append(
                     (float(record["value"]), record["unit"]))
     return values

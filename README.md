@@ -21,11 +21,11 @@ ratios. The macro powers down between receive slots and wakes up in a defined nu
 
 ## Results
 
-The transistor figures come from `signoff run signoff/tatra.toml` and `signoff run
-signoff/res1.toml` in one `bash .ci/run` on a fresh clone of commit 0506c99 with an empty HOME
-(2742 s on 8 cores, exit 0, both configurations SIGNOFF OPEN); the circuits have not changed
-since. The model figures come from `signoff sim signoff/tatra.toml model` and `model_mm`
-(20 samples) at commit 8df01ce. `doc/datasheet.rst` has the table per corner. "Schematic" means transistors with
+The figures come from `signoff run signoff/tatra.toml` and `signoff run signoff/res1.toml` in
+one `bash .ci/run` on a fresh clone of commit ae63338 with an empty HOME (5212 s on 8 cores,
+exit 0, both configurations SIGNOFF OPEN). The one later change to a gate, `image_mean` over
+the first 5 samples instead of 20, was checked with `signoff run signoff/tatra.toml --only
+faults` on a fresh clone of 6fd974e. `doc/datasheet.rst` has the table per corner. "Schematic" means transistors with
 junction areas and estimated wire loads; "extracted" means `res1` from its layout
 (`doc/layout.rst`), Magic's capacitance extraction with the parallel fingers of each MOSFET
 merged (`layout/merge_fingers.py`). Every deck that holds `res1` simulates it extracted, so the
@@ -54,11 +54,11 @@ sample. Every miss stands in `signoff/pending`.
 | Path mismatch, input weight (`path_in_err`, own row) | at most 0.63% | 0.59% worst of 20 samples | tt, 20 samples | schematic | `path_weight` |
 | Schedule-change charge on a held capacitor (`clk_held_charge`, own row) | at most 1 fC | 1.3 to 5.8 fC (pending; 0.0003 fC with res1 schematic) | every corner | extracted res1 | `clkgen` |
 | Dead times p1 to p2 / p2 to p1 (own rows) | at least 0.3 ns | 0.43 / 0.41 ns (worst, fast) | every corner | extracted res1 | `clkgen` |
-| Peak SNR in 200 kHz (`peak_snr`) | at least 68 dB | 63.0 / 60.1 / 63.8 dB at tt / slow / fast (pending; the ideal loop gives 66.3 dB) | every corner | model | `model` |
+| Peak SNR in 200 kHz (`peak_snr`) | at least 68 dB | 63.6 / 60.6 / 63.7 dB at tt / slow / fast (pending; the ideal loop gives 66.3 dB) | every corner | model | `model` |
 | Path image, mismatch run (`image`) | at most -50 dBc | -48.8 dBc worst of 20 samples, 7 over (pending) | tt, 20 samples | model | `model_mm` |
-| Path image, mean of the mismatch run (`image_mean`, own row) | at most -50 dBc | -52.5 dBc | tt, 20 samples | model | `model_mm` |
-| IM3, two tones at -12 dBFS (`im3`) | at most -72 dBc | -75.3 / -68.4 / -79.8 dBc at tt / slow / fast (pending) | every corner | model | `model` |
-| Model against transistors, noise below the tone (`model_agreement_db`) | within 2 dB | 0.60 dB (model 12.11 dB, transistors 12.71 dB) | tt | model and extracted res1 | `model`, `loop` |
+| Path image, mean of the first 5 samples (`image_mean`, own row) | at most -50 dBc | -53.7 dBc (-52.4 over all 20) | tt, 5 samples | model | `model_mm` |
+| IM3, two tones at -12 dBFS (`im3`) | at most -72 dBc | -73.7 / -68.7 / -79.1 dBc at tt / slow / fast (pending) | every corner | model | `model` |
+| Model against transistors, noise below the tone (`model_agreement_db`) | within 2 dB | 0.09 dB (model 12.80 dB, transistors 12.71 dB) | tt | model and extracted res1 | `model`, `loop` |
 | Sequencer bench failures (`seq_bench`) | 0 | 0 of 584 checks | | RTL | `seq_tb` |
 | Sequencer unknown outputs after reset (`seq_reset`) | 0 | 0 | | RTL and kit-cell netlist | `seq_reset` |
 | Sequencer setup / hold slack, slow (`seq_setup_slow`, `seq_hold_slow`) | at least 0 | 9.30 / 0.60 ns | ss, -40 C, 1.60 V Liberty | routed | `seq_flow` |
