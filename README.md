@@ -24,8 +24,9 @@ ratios. The macro powers down between receive slots and wakes up in a defined nu
 The figures come from `signoff run signoff/tatra.toml` and `signoff run signoff/res1.toml` in
 one `bash .ci/run` on a fresh clone of commit ae63338 with an empty HOME (5212 s on 8 cores,
 exit 0, both configurations SIGNOFF OPEN). The one later change to a gate, `image_mean` over
-the first 5 samples instead of 20, was checked with `signoff run signoff/tatra.toml --only
-faults` on a fresh clone of 6fd974e. `doc/datasheet.rst` has the table per corner. "Schematic" means transistors with
+the first 5 samples instead of 20 (commit 6fd974e), was checked with `signoff sim
+signoff/tatra.toml model_mm --samples 5` alone, not by a second CI run: -53.5 dBc on the
+working tree, -26.5 dBc on a copy with the planted fault's patch. `doc/datasheet.rst` has the table per corner. "Schematic" means transistors with
 junction areas and estimated wire loads; "extracted" means `res1` from its layout
 (`doc/layout.rst`), Magic's capacitance extraction with the parallel fingers of each MOSFET
 merged (`layout/merge_fingers.py`). Every deck that holds `res1` simulates it extracted, so the
