@@ -31,6 +31,9 @@ thermal noise of rms ``noise_v`` from a fixed seed. The next stage and the compa
 ``t_m - lag(v_side)``, where the lag of each path at VCM and its first- and second-order change
 with the side's voltage come from the input gates.
 
+The three feedback capacitors share one dump share and one carry per stage, so their
+mismatch, whose images fall at fin +- fs/3 outside the band, is not drawn.
+
 With the ideal parameters of ``model/params.py`` the model's bitstream equals the ideal
 difference equations of ``model/ideal_loop.py`` bit for bit (``tests/test_model.py``).
 
