@@ -38,13 +38,13 @@ sample. Every miss stands in `signoff/pending`.
 |---|---|---|---|---|---|
 | Whole loop, tone level at typical (`loop_tone_tt`) | -7 to -5 dBFS | -5.83 dBFS | tt | extracted res1 | `loop` at tt |
 | Whole loop, noise 4 to 6 MHz below the tone at typical (`loop_noise_tt`) | at least 12 dB | 12.7 dB | tt | extracted res1 | `loop` at tt |
-| Whole loop, tone level (`loop_tone`) | -7 to -5 dBFS | -5.77 to -5.92 dBFS | tt, slow, fast | extracted res1 | `loop` |
-| Whole loop, noise below the tone (`loop_noise`) | at least 12 dB | 12.7 dB (worst; slow 14.1, fast 14.1) | tt, slow, fast | extracted res1 | `loop` |
+| Whole loop, tone level (`loop_tone`) | -7 to -5 dBFS | -5.77 to -5.91 dBFS | tt, slow, fast | extracted res1 | `loop` |
+| Whole loop, noise below the tone (`loop_noise`) | at least 12 dB | 12.7 dB (worst; slow 14.0, fast 13.9) | tt, slow, fast | extracted res1 | `loop` |
 | Active power, converting (`power`) | at most 6 mW | 4.18 mW (references 0.001 mW apart) | tt | extracted res1 | `loop` at tt |
 | First-integrator settling to 0.1% (`settling`), both configurations | at most 20 ns | 17.95 to 21.32 ns, missed at tt and slow (pending) | every corner, -40 to 85 C | extracted res1 | `settle` |
-| End value against the ideal step (`settle_step_error`, own row) | at most 1% | 0.73% (worst) | every corner, -40 to 85 C | extracted res1 | `settle` |
+| End value against the ideal step (`settle_step_error`, own row) | at most 1% | 0.72% (worst) | every corner, -40 to 85 C | extracted res1 | `settle` |
 | Power-down release to DVALID (`wake`) | at most 2 us | 1.47 us | every corner, -40 to 85 C | extracted res1 | `wake` |
-| Bias error at DVALID (`wake_bias`) | at most 1% | 0.12% (worst) | every corner, -40 to 85 C | extracted res1 | `wake` |
+| Bias error at DVALID (`wake_bias`) | at most 1% | 0.11% (worst) | every corner, -40 to 85 C | extracted res1 | `wake` |
 | Power-down current (`pd_current`) | at most 5 uA | 0.12 uA | fast (binding) | extracted res1 | `pd` |
 | OTA differential phase margin (`ota_pm`) | at least 60 deg | 63.8 deg (worst: res2, sampling phase, slow) | every corner | schematic with res1's extracted wiring | `ota_loop` |
 | OTA common-mode phase margin (`ota_cm_pm`) | at least 45 deg | 85.3 deg (worst) | every corner | schematic | `ota_loop` |
@@ -91,9 +91,10 @@ of noise below it, so the deck keeps ngspice's own choice.
 The whole-loop deck holds 612 MOSFETs, with `res1` extracted. It takes 432 to 450 timepoints a
 50 ns period (`loop`'s `timepoints_per_period`), of which 324 to 338 are accepted and about 280
 fall in the 4 ns after each clock edge (`doc/clkgen.rst` has the table). In the CI run above a
-corner took 37.6 (fast), 38.5 (tt) and 41.5 (slow) CPU minutes; in a heavier run with other
-simulations beside it, up to 52, and the bench allows 110. A whole CI run needs about 46
-minutes on 8 cores and far more than CI's two hours on a 2-core machine.
+corner took 53.8 (fast), 55.5 (tt) and 59.2 (slow) CPU minutes with the other simulations
+beside it (37.6 to 41.5 in the lighter CI run of commit 0506c99), and the bench allows 120. A
+whole CI run needed 87 minutes on 8 cores, 24 of them for the planted model fault's rerun of 20
+mismatch samples, now cut to 5, and would need far more than CI's two hours on a 2-core machine.
 
 ## Sign-off
 
@@ -107,7 +108,7 @@ is an unchanged copy of the locked limits.
 
 | Command | What it does |
 |---|---|
-| `bash .ci/run` | installs the Python packages (numpy, pytest, gdstk, matplotlib), builds everything, runs the tests and the whole sign-off (46 minutes on 8 cores) |
+| `bash .ci/run` | installs the Python packages (numpy, pytest, gdstk, matplotlib), builds everything, runs the tests and the whole sign-off (87 minutes on 8 cores for ae63338) |
 | `make layout` | draws `res1` into `build/gds/res1.gds`, writes `doc/res1_layout.png`, extracts it and merges its fingers |
 | `make crossings` | runs the block benches at the crossed corners of the supply and temperature ranges and rewrites the table in `doc/corners.rst` (outside CI) |
 | `make loop_tt` | the whole loop at the typical corner, and its spectrum in `doc/loop_spectrum_tt.png` |
