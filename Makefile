@@ -3,9 +3,19 @@
 PYTHON ?= python3
 export PYTHON
 
-.PHONY: all test loop_tt phase cases clean layout crossings
+.PHONY: all setup test loop_tt phase cases clean layout crossings
 
-all: gmid seq layout
+all: setup gmid seq layout
+
+# Python packages that the scripts import, from PyPI
+PYTHON_PACKAGES := numpy pytest gdstk matplotlib
+
+setup: build/python_packages
+
+build/python_packages:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PYTHON_PACKAGES)
+	@mkdir -p $(@D)
+	touch $@
 
 include mk/sizing.mk
 include mk/seq.mk
@@ -16,8 +26,8 @@ include mk/model.mk
 test:
 	bash .ci/run
 
-# whole loop at typical, with its spectrum plot
-loop_tt: seq
+# whole loop at typical, res1 extracted, with its spectrum plot
+loop_tt: setup seq layout
 	signoff sim signoff/tatra.toml loop --corner tt
 	$(PYTHON) benches/plot_spectrum.py build/signoff/tatra.sim.loop/spec/loop/tt/loop.bits doc/loop_spectrum_tt.png
 

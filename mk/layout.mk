@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 
-layout:
+layout: setup
 	$(PYTHON) layout/res1.py
 	signoff extract layout/extract.toml res1
 	$(PYTHON) layout/merge_fingers.py build/extracted/res1.spice build/extracted/res1_merged.spice

@@ -9,7 +9,7 @@ GMID_TABLES := $(foreach corner,$(GMID_CORNERS),$(foreach kind,nfet pfet nfet_lv
 
 gmid: $(GMID_TABLES)
 
-$(GMID_TABLES) &: sizing/gmid_tables.py
+$(GMID_TABLES) &: sizing/gmid_tables.py | setup
 	$(PYTHON) sizing/gmid_tables.py --corner $(GMID_CORNERS) --out $(GMID_DIR)
 
 sizing: gmid
