@@ -10,11 +10,13 @@
 * differential and the common-mode loop pass through them, and every switch is in the loop.
 * Inductors of 1 GH close the DC paths that the clocked switches provide in operation.
 .subckt res1_case VDD VSS VCM VREFP VREFN VBN VBNC VBPC VBP
-+ P1 P1B P2 P2B P1E P1EB SA SAB SB SBB TA TAB TB TBB DPA DPAB DPB DPBB I0 I0B I1 I1B I2 I2B U0 U0B U1 U1B U2 U2B RS DA DAB DB DBB
++ P1 P1B P2 P2B P1E P1EB SA SAB SB SBB TA TAB TB TBB GA GAB GB GBB DPA DPAB DPB DPBB
++ I0E I0EB I1E I1EB I2E I2EB I0 I0B I1 I1B I2 I2B U0 U0B U1 U1B U2 U2B RS DA DAB DB DBB
 Xcore VDD VSS vgn vgp xp xn VBN VBNC VBPC VBP cmfb ota_core
 Xcmfb VDD VSS yp yn cmfb VCM VBN P1 P1B P2 P2B ota_cmfb
 Xnet VDD VSS inp inn vgp vgn yp yn VREFP VREFN VCM
-+ P1E P1EB SA SAB SB SBB TA TAB TB TBB DPA DPAB DPB DPBB I0 I0B I1 I1B I2 I2B U0 U0B U1 U1B U2 U2B RS
++ P1E P1EB SA SAB SB SBB TA TAB TB TBB GA GAB GB GBB DPA DPAB DPB DPBB
++ I0E I0EB I1E I1EB I2E I2EB I0 I0B I1 I1B I2 I2B U0 U0B U1 U1B U2 U2B RS
 + DA DAB DB DBB p2p1
 
 * input source impedance
@@ -23,7 +25,8 @@ Rinn inn VCM 100
 
 * next stage, sampling v1 when SA or SB is high; its own OTA holds its virtual grounds and outputs
 Xnext VDD VSS yn yp VCM VCM VCM VCM VREFP VREFN VCM
-+ P1E P1EB SA SAB SB SBB TA TAB TB TBB DPA DPAB DPB DPBB I0 I0B I1 I1B I2 I2B U0 U0B U1 U1B U2 U2B RS
++ P1E P1EB SA SAB SB SBB TA TAB TB TBB GA GAB GB GBB DPA DPAB DPB DPBB
++ I0E I0EB I1E I1EB I2E I2EB I0 I0B I1 I1B I2 I2B U0 U0B U1 U1B U2 U2B RS
 + DA DAB DB DBB p2p2
 
 * extracted wiring of res1 on its virtual grounds and outputs
@@ -46,11 +49,13 @@ Lservo servo cmfb 1e9
 .ends res1_case
 
 .subckt res2_case VDD VSS VCM VREFP VREFN VBN VBNC VBPC VBP
-+ P1 P1B P2 P2B P1E P1EB SA SAB SB SBB TA TAB TB TBB DPA DPAB DPB DPBB I0 I0B I1 I1B I2 I2B U0 U0B U1 U1B U2 U2B RS DA DAB DB DBB
++ P1 P1B P2 P2B P1E P1EB SA SAB SB SBB TA TAB TB TBB GA GAB GB GBB DPA DPAB DPB DPBB
++ I0E I0EB I1E I1EB I2E I2EB I0 I0B I1 I1B I2 I2B U0 U0B U1 U1B U2 U2B RS DA DAB DB DBB
 Xcore VDD VSS vgn vgp xp xn VBN VBNC VBPC VBP cmfb ota_core
 Xcmfb VDD VSS yp yn cmfb VCM VBN P1 P1B P2 P2B ota_cmfb
 Xnet VDD VSS inp inn vgp vgn yp yn VREFP VREFN VCM
-+ P1E P1EB SA SAB SB SBB TA TAB TB TBB DPA DPAB DPB DPBB I0 I0B I1 I1B I2 I2B U0 U0B U1 U1B U2 U2B RS
++ P1E P1EB SA SAB SB SBB TA TAB TB TBB GA GAB GB GBB DPA DPAB DPB DPBB
++ I0E I0EB I1E I1EB I2E I2EB I0 I0B I1 I1B I2 I2B U0 U0B U1 U1B U2 U2B RS
 + DA DAB DB DBB p2p2
 
 * input: the first resonator's output
@@ -108,19 +113,19 @@ Vlo lo 0 0
 
 * Integration phase, p2 of period 0: K0 integrates, K1 is dumped, path B is dumped.
 * Sampling phase, p1 of period 1: K0 holds the output, path B samples.
-*       P1 P1B P2 P2B P1E P1EB SA SAB SB SBB TA TAB TB TBB DPA DPAB DPB DPBB I0 I0B I1 I1B I2 I2B U0 U0B U1 U1B U2 U2B RS DA DAB DB DBB
+*       P1 P1B P2 P2B P1E P1EB SA SAB SB SBB TA TAB TB TBB GA GAB GB GBB DPA DPAB DPB DPBB I0E I0EB I1E I1EB I2E I2EB I0 I0B I1 I1B I2 I2B U0 U0B U1 U1B U2 U2B RS DA DAB DB DBB
 Xr1int vdd 0 vcm vrefp vrefn vbn1 vbnc1 vbpc1 vbp1
-+ lo hi hi lo lo hi lo hi lo hi lo hi lo hi lo hi hi lo hi lo lo hi lo hi lo hi hi lo lo hi lo hi lo lo hi
-+ res1_case
++ lo hi hi lo lo hi lo hi lo hi lo hi lo hi lo hi hi lo
++ lo hi hi lo hi lo lo hi lo hi hi lo lo hi lo hi lo hi hi lo lo hi lo hi lo lo hi res1_case
 Xr1smp vdd 0 vcm vrefp vrefn vbn1 vbnc1 vbpc1 vbp1
-+ hi lo lo hi hi lo lo hi hi lo lo hi hi lo lo hi lo hi hi lo lo hi lo hi lo hi lo hi lo hi lo hi lo lo hi
-+ res1_case
++ hi lo lo hi hi lo lo hi hi lo lo hi hi lo lo hi lo hi
++ lo hi lo hi hi lo lo hi lo hi hi lo lo hi lo hi lo hi lo hi lo hi lo hi lo lo hi res1_case
 Xr2int vdd 0 vcm vrefp vrefn vbn2 vbnc2 vbpc2 vbp2
-+ lo hi hi lo lo hi lo hi lo hi lo hi lo hi lo hi hi lo hi lo lo hi lo hi lo hi hi lo lo hi lo hi lo lo hi
-+ res2_case
++ lo hi hi lo lo hi lo hi lo hi lo hi lo hi lo hi hi lo
++ lo hi hi lo hi lo lo hi lo hi hi lo lo hi lo hi lo hi hi lo lo hi lo hi lo lo hi res2_case
 Xr2smp vdd 0 vcm vrefp vrefn vbn2 vbnc2 vbpc2 vbp2
-+ hi lo lo hi hi lo lo hi hi lo lo hi hi lo lo hi lo hi hi lo lo hi lo hi lo hi lo hi lo hi lo hi lo lo hi
-+ res2_case
++ hi lo lo hi hi lo lo hi hi lo lo hi hi lo lo hi lo hi
++ lo hi lo hi hi lo lo hi lo hi hi lo lo hi lo hi lo hi lo hi lo hi lo hi lo lo hi res2_case
 
 .control
 set cases = ( r1int r1smp r2int r2smp )

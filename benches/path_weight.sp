@@ -38,7 +38,8 @@ Rs3 s3_s s3 500
 Rs4 s4_s s4 500
 Rs5 s5_s s5 500
 Xclk vddd 0 clk rst s0 s1 s2 s3 s4 s5 p1 p1b p2 p2b strb la lb
-+ p1e p1eb sa sab sb sbb ta tab tb tbb dpa dpab dpb dpbb i0 i0b i1 i1b i2 i2b u0 u0b u1 u1b u2 u2b rs clkgen
++ p1e p1eb sa sab sb sbb ta tab tb tbb ga gab gb gbb dpa dpab dpb dpbb
++ i0e i0eb i1e i1eb i2e i2eb i0 i0b i1 i1b i2 i2b u0 u0b u1 u1b u2 u2b rs clkgen
 
 * The resonator idles at full scale matched by the DAC (x = +0.8 V, both bits high), where each
 * dump moves almost no charge. Each path then gets two short bursts: two dumps with x = -0.8 V
@@ -77,10 +78,12 @@ Rdbb dbb_s dbb 500
 * netlist. The path weights are set by the switches' own mismatch, which both carry alike.
 Xota vdda 0 vgn vgp o1p o1n vcm vbn vbnc vbpc vbp p1 p1b p2 p2b ota
 Xnet vdda 0 vinp vinn vgp vgn o1p o1n vrefp vrefn vcm
-+ p1e p1eb sa sab sb sbb ta tab tb tbb dpa dpab dpb dpbb i0 i0b i1 i1b i2 i2b u0 u0b u1 u1b u2 u2b rs
++ p1e p1eb sa sab sb sbb ta tab tb tbb ga gab gb gbb dpa dpab dpb dpbb
++ i0e i0eb i1e i1eb i2e i2eb i0 i0b i1 i1b i2 i2b u0 u0b u1 u1b u2 u2b rs
 + da dab db dbb p2p1
 Xr2 vdda 0 o1p o1n o2p o2n vrefp vrefn vcm vbn vbnc vbpc vbp p1 p1b p2 p2b
-+ p1e p1eb sa sab sb sbb ta tab tb tbb dpa dpab dpb dpbb i0 i0b i1 i1b i2 i2b u0 u0b u1 u1b u2 u2b rs
++ p1e p1eb sa sab sb sbb ta tab tb tbb ga gab gb gbb dpa dpab dpb dpbb
++ i0e i0eb i1e i1eb i2e i2eb i0 i0b i1 i1b i2 i2b u0 u0b u1 u1b u2 u2b rs
 + da dab db dbb res2
 Cl2p o2p 0 20f
 Cl2n o2n 0 20f

@@ -17,10 +17,10 @@ Von voutp 0 0.9
 Vop voutn 0 0.9
 Vhi hi 0 {vdd}
 Vlo lo 0 0
-* P1E P1EB SA SAB SB SBB TA TAB TB TBB DPA DPAB DPB DPBB I0 I0B I1 I1B I2 I2B U0 U0B U1 U1B U2 U2B RS
+* P1E P1EB SA SAB SB SBB TA TAB TB TBB GA GAB GB GBB DPA DPAB DPB DPBB I0E I0EB I1E I1EB I2E I2EB I0 I0B I1 I1B I2 I2B U0 U0B U1 U1B U2 U2B RS
 Xnet vdda 0 vinp vinn vgp vgn voutp voutn vrefp vrefn vcm
-+ hi lo hi lo lo hi hi lo lo hi hi lo lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo
-+ hi lo lo hi p2p1
++ hi lo hi lo lo hi hi lo lo hi hi lo lo hi
++ hi lo lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo lo hi p2p1
 
 .control
 save all

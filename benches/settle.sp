@@ -55,7 +55,8 @@ Rs3 s3_s s3 500
 Rs4 s4_s s4 500
 Rs5 s5_s s5 500
 Xclk vddd 0 clk rst s0 s1 s2 s3 s4 s5 p1 p1b p2 p2b strb la lb
-+ p1e p1eb sa sab sb sbb ta tab tb tbb dpa dpab dpb dpbb i0 i0b i1 i1b i2 i2b u0 u0b u1 u1b u2 u2b rs clkgen
++ p1e p1eb sa sab sb sbb ta tab tb tbb ga gab gb gbb dpa dpab dpb dpbb
++ i0e i0eb i1e i1eb i2e i2eb i0 i0b i1 i1b i2 i2b u0 u0b u1 u1b u2 u2b rs clkgen
 
 * DAC bits, each changed 10 ns into a p1 of a period in which its path is not dumped
 * path A: +1 in period 1, -1 in period 3, +1 in period 5; path B: -1, +1, +1, -1 in periods 0, 2, 4, 6
@@ -84,10 +85,12 @@ Rin vin_s vinn 50
 
 * first resonator and its load, the second resonator
 Xr1 vdda 0 vinp vinn o1p o1n vrefp vrefn vcm vbn vbnc vbpc vbp p1 p1b p2 p2b
-+ p1e p1eb sa sab sb sbb ta tab tb tbb dpa dpab dpb dpbb i0 i0b i1 i1b i2 i2b u0 u0b u1 u1b u2 u2b rs
++ p1e p1eb sa sab sb sbb ta tab tb tbb ga gab gb gbb dpa dpab dpb dpbb
++ i0e i0eb i1e i1eb i2e i2eb i0 i0b i1 i1b i2 i2b u0 u0b u1 u1b u2 u2b rs
 + da dab db dbb res1
 Xr2 vdda 0 o1p o1n o2p o2n vrefp vrefn vcm vbn vbnc vbpc vbp p1 p1b p2 p2b
-+ p1e p1eb sa sab sb sbb ta tab tb tbb dpa dpab dpb dpbb i0 i0b i1 i1b i2 i2b u0 u0b u1 u1b u2 u2b rs
++ p1e p1eb sa sab sb sbb ta tab tb tbb ga gab gb gbb dpa dpab dpb dpbb
++ i0e i0eb i1e i1eb i2e i2eb i0 i0b i1 i1b i2 i2b u0 u0b u1 u1b u2 u2b rs
 + da dab db dbb res2
 Cl2p o2p 0 20f
 Cl2n o2n 0 20f

@@ -1,7 +1,8 @@
 * p2p1: pseudo-2-path input, DAC and rotating feedback network of the first resonator
 
 .subckt p2p1 VDDA VSSA VINP VINN VGP VGN VOUTP VOUTN VREFP VREFN VCM
-+ P1E P1EB SA SAB SB SBB TA TAB TB TBB DPA DPAB DPB DPBB I0 I0B I1 I1B I2 I2B U0 U0B U1 U1B U2 U2B RS
++ P1E P1EB SA SAB SB SBB TA TAB TB TBB GA GAB GB GBB DPA DPAB DPB DPBB
++ I0E I0EB I1E I1EB I2E I2EB I0 I0B I1 I1B I2 I2B U0 U0B U1 U1B U2 U2B RS
 + DA DAB DB DBB
 
 * positive side
@@ -13,8 +14,8 @@ XMsapn ap_b SA VINP VSSA sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=5.8 as=
 XMsapp ap_b SAB VINP VDDA sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48 $ input gate, 166 ohm at 0.9 V at ss -40 C, limit 250
 XMtapn ap_t TA xp VSSA sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ top plate to the sampling node, constant lag at VCM
 XMtapp ap_t TAB xp VDDA sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74 $ top plate to the sampling node, constant lag at VCM
-XMgapn ap_t DPA VGP VSSA sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ top plate to the virtual ground, small junction on it
-XMgapp ap_t DPAB VGP VDDA sky130_fd_pr__pfet_01v8_lvt w=25 l=0.35 nf=2 ad=7.25 as=3.625 pd=51.16 ps=25.58 $ top plate to the virtual ground, small junction on it
+XMgapn ap_t GA VGP VSSA sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ top plate to the virtual ground, small junction on it
+XMgapp ap_t GAB VGP VDDA sky130_fd_pr__pfet_01v8_lvt w=25 l=0.35 nf=2 ad=7.25 as=3.625 pd=51.16 ps=25.58 $ top plate to the virtual ground, small junction on it
 XMrap0 ap_b DPAB ap_rp VDDA sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ dump gate next to the plate, 1.3 V needs PMOS
 XMrap1 ap_rp DAB VREFP VDDA sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ DAC bit gate, static during the dump
 XMrap2 ap_b DPA ap_rn VSSA sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ dump gate next to the plate, 0.5 V passes NMOS
@@ -29,8 +30,8 @@ XMsbpn bp_b SB VINP VSSA sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=5.8 as=
 XMsbpp bp_b SBB VINP VDDA sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48 $ input gate, 166 ohm at 0.9 V at ss -40 C, limit 250
 XMtbpn bp_t TB xp VSSA sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ top plate to the sampling node, constant lag at VCM
 XMtbpp bp_t TBB xp VDDA sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74 $ top plate to the sampling node, constant lag at VCM
-XMgbpn bp_t DPB VGP VSSA sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ top plate to the virtual ground, small junction on it
-XMgbpp bp_t DPBB VGP VDDA sky130_fd_pr__pfet_01v8_lvt w=25 l=0.35 nf=2 ad=7.25 as=3.625 pd=51.16 ps=25.58 $ top plate to the virtual ground, small junction on it
+XMgbpn bp_t GB VGP VSSA sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ top plate to the virtual ground, small junction on it
+XMgbpp bp_t GBB VGP VDDA sky130_fd_pr__pfet_01v8_lvt w=25 l=0.35 nf=2 ad=7.25 as=3.625 pd=51.16 ps=25.58 $ top plate to the virtual ground, small junction on it
 XMrbp0 bp_b DPBB bp_rp VDDA sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ dump gate next to the plate, 1.3 V needs PMOS
 XMrbp1 bp_rp DBB VREFP VDDA sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ DAC bit gate, static during the dump
 XMrbp2 bp_b DPB bp_rn VSSA sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ dump gate next to the plate, 0.5 V passes NMOS
@@ -51,8 +52,8 @@ XCk0p4 k0p_g k0p_o sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ K0 unit 5 of 8
 XCk0p5 k0p_g k0p_o sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ K0 unit 6 of 8
 XCk0p6 k0p_g k0p_o sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ K0 unit 7 of 8
 XCk0p7 k0p_g k0p_o sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ K0 unit 8 of 8
-XMk0pgn k0p_g I0 VGP VSSA sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=8.7 as=5.8 pd=61.74 ps=41.16 $ integrate, 460 ohm at ss -40 C against its junctions on the virtual ground
-XMk0pgp k0p_g I0B VGP VDDA sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=17.4 as=14.5 pd=123.48 ps=102.9 $ integrate, 460 ohm at ss -40 C against its junctions on the virtual ground
+XMk0pgn k0p_g I0E VGP VSSA sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=8.7 as=5.8 pd=61.74 ps=41.16 $ integrate, 460 ohm at ss -40 C against its junctions on the virtual ground
+XMk0pgp k0p_g I0EB VGP VDDA sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=17.4 as=14.5 pd=123.48 ps=102.9 $ integrate, 460 ohm at ss -40 C against its junctions on the virtual ground
 XMk0pon k0p_o I0 VOUTP VSSA sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ integrate, wide enough that its resistance leaves the sampling-phase margin above 60 deg
 XMk0pop k0p_o I0B VOUTP VDDA sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ integrate, wide enough that its resistance leaves the sampling-phase margin above 60 deg
 XMk0pdn k0p_g U0 VGN VSSA sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=5.8 as=2.9 pd=41.16 ps=20.58 $ dump into the other side, sized as the integrate gate
@@ -65,8 +66,8 @@ XCk1p4 k1p_g k1p_o sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ K1 unit 5 of 8
 XCk1p5 k1p_g k1p_o sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ K1 unit 6 of 8
 XCk1p6 k1p_g k1p_o sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ K1 unit 7 of 8
 XCk1p7 k1p_g k1p_o sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ K1 unit 8 of 8
-XMk1pgn k1p_g I1 VGP VSSA sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=8.7 as=5.8 pd=61.74 ps=41.16 $ integrate, 460 ohm at ss -40 C against its junctions on the virtual ground
-XMk1pgp k1p_g I1B VGP VDDA sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=17.4 as=14.5 pd=123.48 ps=102.9 $ integrate, 460 ohm at ss -40 C against its junctions on the virtual ground
+XMk1pgn k1p_g I1E VGP VSSA sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=8.7 as=5.8 pd=61.74 ps=41.16 $ integrate, 460 ohm at ss -40 C against its junctions on the virtual ground
+XMk1pgp k1p_g I1EB VGP VDDA sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=17.4 as=14.5 pd=123.48 ps=102.9 $ integrate, 460 ohm at ss -40 C against its junctions on the virtual ground
 XMk1pon k1p_o I1 VOUTP VSSA sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ integrate, wide enough that its resistance leaves the sampling-phase margin above 60 deg
 XMk1pop k1p_o I1B VOUTP VDDA sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ integrate, wide enough that its resistance leaves the sampling-phase margin above 60 deg
 XMk1pdn k1p_g U1 VGN VSSA sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=5.8 as=2.9 pd=41.16 ps=20.58 $ dump into the other side, sized as the integrate gate
@@ -79,8 +80,8 @@ XCk2p4 k2p_g k2p_o sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ K2 unit 5 of 8
 XCk2p5 k2p_g k2p_o sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ K2 unit 6 of 8
 XCk2p6 k2p_g k2p_o sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ K2 unit 7 of 8
 XCk2p7 k2p_g k2p_o sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ K2 unit 8 of 8
-XMk2pgn k2p_g I2 VGP VSSA sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=8.7 as=5.8 pd=61.74 ps=41.16 $ integrate, 460 ohm at ss -40 C against its junctions on the virtual ground
-XMk2pgp k2p_g I2B VGP VDDA sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=17.4 as=14.5 pd=123.48 ps=102.9 $ integrate, 460 ohm at ss -40 C against its junctions on the virtual ground
+XMk2pgn k2p_g I2E VGP VSSA sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=8.7 as=5.8 pd=61.74 ps=41.16 $ integrate, 460 ohm at ss -40 C against its junctions on the virtual ground
+XMk2pgp k2p_g I2EB VGP VDDA sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=17.4 as=14.5 pd=123.48 ps=102.9 $ integrate, 460 ohm at ss -40 C against its junctions on the virtual ground
 XMk2pon k2p_o I2 VOUTP VSSA sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ integrate, wide enough that its resistance leaves the sampling-phase margin above 60 deg
 XMk2pop k2p_o I2B VOUTP VDDA sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ integrate, wide enough that its resistance leaves the sampling-phase margin above 60 deg
 XMk2pdn k2p_g U2 VGN VSSA sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=5.8 as=2.9 pd=41.16 ps=20.58 $ dump into the other side, sized as the integrate gate
@@ -98,8 +99,8 @@ XMsann an_b SA VINN VSSA sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=5.8 as=
 XMsanp an_b SAB VINN VDDA sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48 $ input gate, 166 ohm at 0.9 V at ss -40 C, limit 250
 XMtann an_t TA xn VSSA sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ top plate to the sampling node, constant lag at VCM
 XMtanp an_t TAB xn VDDA sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74 $ top plate to the sampling node, constant lag at VCM
-XMgann an_t DPA VGN VSSA sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ top plate to the virtual ground, small junction on it
-XMganp an_t DPAB VGN VDDA sky130_fd_pr__pfet_01v8_lvt w=25 l=0.35 nf=2 ad=7.25 as=3.625 pd=51.16 ps=25.58 $ top plate to the virtual ground, small junction on it
+XMgann an_t GA VGN VSSA sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ top plate to the virtual ground, small junction on it
+XMganp an_t GAB VGN VDDA sky130_fd_pr__pfet_01v8_lvt w=25 l=0.35 nf=2 ad=7.25 as=3.625 pd=51.16 ps=25.58 $ top plate to the virtual ground, small junction on it
 XMran0 an_b DPAB an_rp VDDA sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ dump gate next to the plate, 1.3 V needs PMOS
 XMran1 an_rp DA VREFP VDDA sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ DAC bit gate, static during the dump
 XMran2 an_b DPA an_rn VSSA sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ dump gate next to the plate, 0.5 V passes NMOS
@@ -114,8 +115,8 @@ XMsbnn bn_b SB VINN VSSA sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=5.8 as=
 XMsbnp bn_b SBB VINN VDDA sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48 $ input gate, 166 ohm at 0.9 V at ss -40 C, limit 250
 XMtbnn bn_t TB xn VSSA sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ top plate to the sampling node, constant lag at VCM
 XMtbnp bn_t TBB xn VDDA sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74 $ top plate to the sampling node, constant lag at VCM
-XMgbnn bn_t DPB VGN VSSA sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ top plate to the virtual ground, small junction on it
-XMgbnp bn_t DPBB VGN VDDA sky130_fd_pr__pfet_01v8_lvt w=25 l=0.35 nf=2 ad=7.25 as=3.625 pd=51.16 ps=25.58 $ top plate to the virtual ground, small junction on it
+XMgbnn bn_t GB VGN VSSA sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ top plate to the virtual ground, small junction on it
+XMgbnp bn_t GBB VGN VDDA sky130_fd_pr__pfet_01v8_lvt w=25 l=0.35 nf=2 ad=7.25 as=3.625 pd=51.16 ps=25.58 $ top plate to the virtual ground, small junction on it
 XMrbn0 bn_b DPBB bn_rp VDDA sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ dump gate next to the plate, 1.3 V needs PMOS
 XMrbn1 bn_rp DB VREFP VDDA sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ DAC bit gate, static during the dump
 XMrbn2 bn_b DPB bn_rn VSSA sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ dump gate next to the plate, 0.5 V passes NMOS
@@ -136,8 +137,8 @@ XCk0n4 k0n_g k0n_o sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ K0 unit 5 of 8
 XCk0n5 k0n_g k0n_o sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ K0 unit 6 of 8
 XCk0n6 k0n_g k0n_o sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ K0 unit 7 of 8
 XCk0n7 k0n_g k0n_o sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ K0 unit 8 of 8
-XMk0ngn k0n_g I0 VGN VSSA sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=8.7 as=5.8 pd=61.74 ps=41.16 $ integrate, 460 ohm at ss -40 C against its junctions on the virtual ground
-XMk0ngp k0n_g I0B VGN VDDA sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=17.4 as=14.5 pd=123.48 ps=102.9 $ integrate, 460 ohm at ss -40 C against its junctions on the virtual ground
+XMk0ngn k0n_g I0E VGN VSSA sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=8.7 as=5.8 pd=61.74 ps=41.16 $ integrate, 460 ohm at ss -40 C against its junctions on the virtual ground
+XMk0ngp k0n_g I0EB VGN VDDA sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=17.4 as=14.5 pd=123.48 ps=102.9 $ integrate, 460 ohm at ss -40 C against its junctions on the virtual ground
 XMk0non k0n_o I0 VOUTN VSSA sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ integrate, wide enough that its resistance leaves the sampling-phase margin above 60 deg
 XMk0nop k0n_o I0B VOUTN VDDA sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ integrate, wide enough that its resistance leaves the sampling-phase margin above 60 deg
 XMk0ndn k0n_g U0 VGP VSSA sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=5.8 as=2.9 pd=41.16 ps=20.58 $ dump into the other side, sized as the integrate gate
@@ -150,8 +151,8 @@ XCk1n4 k1n_g k1n_o sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ K1 unit 5 of 8
 XCk1n5 k1n_g k1n_o sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ K1 unit 6 of 8
 XCk1n6 k1n_g k1n_o sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ K1 unit 7 of 8
 XCk1n7 k1n_g k1n_o sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ K1 unit 8 of 8
-XMk1ngn k1n_g I1 VGN VSSA sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=8.7 as=5.8 pd=61.74 ps=41.16 $ integrate, 460 ohm at ss -40 C against its junctions on the virtual ground
-XMk1ngp k1n_g I1B VGN VDDA sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=17.4 as=14.5 pd=123.48 ps=102.9 $ integrate, 460 ohm at ss -40 C against its junctions on the virtual ground
+XMk1ngn k1n_g I1E VGN VSSA sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=8.7 as=5.8 pd=61.74 ps=41.16 $ integrate, 460 ohm at ss -40 C against its junctions on the virtual ground
+XMk1ngp k1n_g I1EB VGN VDDA sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=17.4 as=14.5 pd=123.48 ps=102.9 $ integrate, 460 ohm at ss -40 C against its junctions on the virtual ground
 XMk1non k1n_o I1 VOUTN VSSA sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ integrate, wide enough that its resistance leaves the sampling-phase margin above 60 deg
 XMk1nop k1n_o I1B VOUTN VDDA sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ integrate, wide enough that its resistance leaves the sampling-phase margin above 60 deg
 XMk1ndn k1n_g U1 VGP VSSA sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=5.8 as=2.9 pd=41.16 ps=20.58 $ dump into the other side, sized as the integrate gate
@@ -164,8 +165,8 @@ XCk2n4 k2n_g k2n_o sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ K2 unit 5 of 8
 XCk2n5 k2n_g k2n_o sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ K2 unit 6 of 8
 XCk2n6 k2n_g k2n_o sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ K2 unit 7 of 8
 XCk2n7 k2n_g k2n_o sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ K2 unit 8 of 8
-XMk2ngn k2n_g I2 VGN VSSA sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=8.7 as=5.8 pd=61.74 ps=41.16 $ integrate, 460 ohm at ss -40 C against its junctions on the virtual ground
-XMk2ngp k2n_g I2B VGN VDDA sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=17.4 as=14.5 pd=123.48 ps=102.9 $ integrate, 460 ohm at ss -40 C against its junctions on the virtual ground
+XMk2ngn k2n_g I2E VGN VSSA sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=8.7 as=5.8 pd=61.74 ps=41.16 $ integrate, 460 ohm at ss -40 C against its junctions on the virtual ground
+XMk2ngp k2n_g I2EB VGN VDDA sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=17.4 as=14.5 pd=123.48 ps=102.9 $ integrate, 460 ohm at ss -40 C against its junctions on the virtual ground
 XMk2non k2n_o I2 VOUTN VSSA sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ integrate, wide enough that its resistance leaves the sampling-phase margin above 60 deg
 XMk2nop k2n_o I2B VOUTN VDDA sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ integrate, wide enough that its resistance leaves the sampling-phase margin above 60 deg
 XMk2ndn k2n_g U2 VGP VSSA sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=5.8 as=2.9 pd=41.16 ps=20.58 $ dump into the other side, sized as the integrate gate

@@ -1,7 +1,8 @@
 * p2p2: pseudo-2-path input, half-weight DAC and rotating feedback network of the second resonator
 
 .subckt p2p2 VDDA VSSA VINP VINN VGP VGN VOUTP VOUTN VREFP VREFN VCM
-+ P1E P1EB SA SAB SB SBB TA TAB TB TBB DPA DPAB DPB DPBB I0 I0B I1 I1B I2 I2B U0 U0B U1 U1B U2 U2B RS
++ P1E P1EB SA SAB SB SBB TA TAB TB TBB GA GAB GB GBB DPA DPAB DPB DPBB
++ I0E I0EB I1E I1EB I2E I2EB I0 I0B I1 I1B I2 I2B U0 U0B U1 U1B U2 U2B RS
 + DA DAB DB DBB
 
 * positive side
@@ -18,8 +19,8 @@ XMsapcp ap_c SAB VINP VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=1 ad=2.9 a
 XMvap ap_c DPA VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ VCM half at the dump, lvt passes 0.9 V
 XMtapn ap_t TA xp VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top plate to the sampling node, constant lag at VCM
 XMtapp ap_t TAB xp VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ top plate to the sampling node, constant lag at VCM
-XMgapn ap_t DPA VGP VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top plate to the virtual ground, small junction on it
-XMgapp ap_t DPAB VGP VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ top plate to the virtual ground, small junction on it
+XMgapn ap_t GA VGP VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top plate to the virtual ground, small junction on it
+XMgapp ap_t GAB VGP VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ top plate to the virtual ground, small junction on it
 XMrap0 ap_b DPAB ap_rp VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ dump gate next to the plate, 1.3 V needs PMOS
 XMrap1 ap_rp DAB VREFP VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ DAC bit gate, static during the dump
 XMrap2 ap_b DPA ap_rn VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dump gate next to the plate, 0.5 V passes NMOS
@@ -40,8 +41,8 @@ XMsbpcp bp_c SBB VINP VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=1 ad=2.9 a
 XMvbp bp_c DPB VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ VCM half at the dump, lvt passes 0.9 V
 XMtbpn bp_t TB xp VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top plate to the sampling node, constant lag at VCM
 XMtbpp bp_t TBB xp VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ top plate to the sampling node, constant lag at VCM
-XMgbpn bp_t DPB VGP VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top plate to the virtual ground, small junction on it
-XMgbpp bp_t DPBB VGP VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ top plate to the virtual ground, small junction on it
+XMgbpn bp_t GB VGP VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top plate to the virtual ground, small junction on it
+XMgbpp bp_t GBB VGP VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ top plate to the virtual ground, small junction on it
 XMrbp0 bp_b DPBB bp_rp VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ dump gate next to the plate, 1.3 V needs PMOS
 XMrbp1 bp_rp DBB VREFP VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ DAC bit gate, static during the dump
 XMrbp2 bp_b DPB bp_rn VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dump gate next to the plate, 0.5 V passes NMOS
@@ -61,8 +62,8 @@ XCk0p1 k0p_g k0p_o sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ K0 unit 2 of 4
 XCk0p2 k0p_g k0p_o sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ K0 unit 3 of 4
 XCk0p3 k0p_g k0p_o sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ K0 unit 4 of 4
 Cw_k0p_o k0p_o VSSA 40f
-XMk0pgn k0p_g I0 VGP VSSA sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ integrate, virtual-ground side, scaled with Co2
-XMk0pgp k0p_g I0B VGP VDDA sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ integrate, virtual-ground side, scaled with Co2
+XMk0pgn k0p_g I0E VGP VSSA sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ integrate, virtual-ground side, scaled with Co2
+XMk0pgp k0p_g I0EB VGP VDDA sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ integrate, virtual-ground side, scaled with Co2
 XMk0pon k0p_o I0 VOUTP VSSA sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ integrate, wide enough that its resistance leaves the sampling-phase margin above 60 deg
 XMk0pop k0p_o I0B VOUTP VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ integrate, wide enough that its resistance leaves the sampling-phase margin above 60 deg
 XMk0pdn k0p_g U0 VGN VSSA sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ dump into the other side, sized as the integrate gate
@@ -72,8 +73,8 @@ XCk1p1 k1p_g k1p_o sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ K1 unit 2 of 4
 XCk1p2 k1p_g k1p_o sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ K1 unit 3 of 4
 XCk1p3 k1p_g k1p_o sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ K1 unit 4 of 4
 Cw_k1p_o k1p_o VSSA 40f
-XMk1pgn k1p_g I1 VGP VSSA sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ integrate, virtual-ground side, scaled with Co2
-XMk1pgp k1p_g I1B VGP VDDA sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ integrate, virtual-ground side, scaled with Co2
+XMk1pgn k1p_g I1E VGP VSSA sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ integrate, virtual-ground side, scaled with Co2
+XMk1pgp k1p_g I1EB VGP VDDA sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ integrate, virtual-ground side, scaled with Co2
 XMk1pon k1p_o I1 VOUTP VSSA sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ integrate, wide enough that its resistance leaves the sampling-phase margin above 60 deg
 XMk1pop k1p_o I1B VOUTP VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ integrate, wide enough that its resistance leaves the sampling-phase margin above 60 deg
 XMk1pdn k1p_g U1 VGN VSSA sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ dump into the other side, sized as the integrate gate
@@ -83,8 +84,8 @@ XCk2p1 k2p_g k2p_o sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ K2 unit 2 of 4
 XCk2p2 k2p_g k2p_o sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ K2 unit 3 of 4
 XCk2p3 k2p_g k2p_o sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ K2 unit 4 of 4
 Cw_k2p_o k2p_o VSSA 40f
-XMk2pgn k2p_g I2 VGP VSSA sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ integrate, virtual-ground side, scaled with Co2
-XMk2pgp k2p_g I2B VGP VDDA sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ integrate, virtual-ground side, scaled with Co2
+XMk2pgn k2p_g I2E VGP VSSA sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ integrate, virtual-ground side, scaled with Co2
+XMk2pgp k2p_g I2EB VGP VDDA sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ integrate, virtual-ground side, scaled with Co2
 XMk2pon k2p_o I2 VOUTP VSSA sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ integrate, wide enough that its resistance leaves the sampling-phase margin above 60 deg
 XMk2pop k2p_o I2B VOUTP VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ integrate, wide enough that its resistance leaves the sampling-phase margin above 60 deg
 XMk2pdn k2p_g U2 VGN VSSA sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ dump into the other side, sized as the integrate gate
@@ -111,8 +112,8 @@ XMsancp an_c SAB VINN VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=1 ad=2.9 a
 XMvan an_c DPA VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ VCM half at the dump, lvt passes 0.9 V
 XMtann an_t TA xn VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top plate to the sampling node, constant lag at VCM
 XMtanp an_t TAB xn VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ top plate to the sampling node, constant lag at VCM
-XMgann an_t DPA VGN VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top plate to the virtual ground, small junction on it
-XMganp an_t DPAB VGN VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ top plate to the virtual ground, small junction on it
+XMgann an_t GA VGN VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top plate to the virtual ground, small junction on it
+XMganp an_t GAB VGN VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ top plate to the virtual ground, small junction on it
 XMran0 an_b DPAB an_rp VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ dump gate next to the plate, 1.3 V needs PMOS
 XMran1 an_rp DA VREFP VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ DAC bit gate, static during the dump
 XMran2 an_b DPA an_rn VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dump gate next to the plate, 0.5 V passes NMOS
@@ -133,8 +134,8 @@ XMsbncp bn_c SBB VINN VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=1 ad=2.9 a
 XMvbn bn_c DPB VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ VCM half at the dump, lvt passes 0.9 V
 XMtbnn bn_t TB xn VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top plate to the sampling node, constant lag at VCM
 XMtbnp bn_t TBB xn VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ top plate to the sampling node, constant lag at VCM
-XMgbnn bn_t DPB VGN VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top plate to the virtual ground, small junction on it
-XMgbnp bn_t DPBB VGN VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ top plate to the virtual ground, small junction on it
+XMgbnn bn_t GB VGN VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top plate to the virtual ground, small junction on it
+XMgbnp bn_t GBB VGN VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ top plate to the virtual ground, small junction on it
 XMrbn0 bn_b DPBB bn_rp VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ dump gate next to the plate, 1.3 V needs PMOS
 XMrbn1 bn_rp DB VREFP VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ DAC bit gate, static during the dump
 XMrbn2 bn_b DPB bn_rn VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dump gate next to the plate, 0.5 V passes NMOS
@@ -154,8 +155,8 @@ XCk0n1 k0n_g k0n_o sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ K0 unit 2 of 4
 XCk0n2 k0n_g k0n_o sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ K0 unit 3 of 4
 XCk0n3 k0n_g k0n_o sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ K0 unit 4 of 4
 Cw_k0n_o k0n_o VSSA 40f
-XMk0ngn k0n_g I0 VGN VSSA sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ integrate, virtual-ground side, scaled with Co2
-XMk0ngp k0n_g I0B VGN VDDA sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ integrate, virtual-ground side, scaled with Co2
+XMk0ngn k0n_g I0E VGN VSSA sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ integrate, virtual-ground side, scaled with Co2
+XMk0ngp k0n_g I0EB VGN VDDA sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ integrate, virtual-ground side, scaled with Co2
 XMk0non k0n_o I0 VOUTN VSSA sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ integrate, wide enough that its resistance leaves the sampling-phase margin above 60 deg
 XMk0nop k0n_o I0B VOUTN VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ integrate, wide enough that its resistance leaves the sampling-phase margin above 60 deg
 XMk0ndn k0n_g U0 VGP VSSA sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ dump into the other side, sized as the integrate gate
@@ -165,8 +166,8 @@ XCk1n1 k1n_g k1n_o sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ K1 unit 2 of 4
 XCk1n2 k1n_g k1n_o sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ K1 unit 3 of 4
 XCk1n3 k1n_g k1n_o sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ K1 unit 4 of 4
 Cw_k1n_o k1n_o VSSA 40f
-XMk1ngn k1n_g I1 VGN VSSA sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ integrate, virtual-ground side, scaled with Co2
-XMk1ngp k1n_g I1B VGN VDDA sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ integrate, virtual-ground side, scaled with Co2
+XMk1ngn k1n_g I1E VGN VSSA sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ integrate, virtual-ground side, scaled with Co2
+XMk1ngp k1n_g I1EB VGN VDDA sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ integrate, virtual-ground side, scaled with Co2
 XMk1non k1n_o I1 VOUTN VSSA sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ integrate, wide enough that its resistance leaves the sampling-phase margin above 60 deg
 XMk1nop k1n_o I1B VOUTN VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ integrate, wide enough that its resistance leaves the sampling-phase margin above 60 deg
 XMk1ndn k1n_g U1 VGP VSSA sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ dump into the other side, sized as the integrate gate
@@ -176,8 +177,8 @@ XCk2n1 k2n_g k2n_o sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ K2 unit 2 of 4
 XCk2n2 k2n_g k2n_o sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ K2 unit 3 of 4
 XCk2n3 k2n_g k2n_o sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ K2 unit 4 of 4
 Cw_k2n_o k2n_o VSSA 40f
-XMk2ngn k2n_g I2 VGN VSSA sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ integrate, virtual-ground side, scaled with Co2
-XMk2ngp k2n_g I2B VGN VDDA sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ integrate, virtual-ground side, scaled with Co2
+XMk2ngn k2n_g I2E VGN VSSA sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ integrate, virtual-ground side, scaled with Co2
+XMk2ngp k2n_g I2EB VGN VDDA sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ integrate, virtual-ground side, scaled with Co2
 XMk2non k2n_o I2 VOUTN VSSA sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ integrate, wide enough that its resistance leaves the sampling-phase margin above 60 deg
 XMk2nop k2n_o I2B VOUTN VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ integrate, wide enough that its resistance leaves the sampling-phase margin above 60 deg
 XMk2ndn k2n_g U2 VGP VSSA sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ dump into the other side, sized as the integrate gate

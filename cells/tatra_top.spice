@@ -13,16 +13,19 @@ Xseq VDDD VSSD CLK PD rst dvalid_i s0 s1 s2 s3 s4 s5 seq
 
 * phases
 Xclk VDDD VSSD CLK rst s0 s1 s2 s3 s4 s5 p1 p1b p2 p2b strb la lb
-+ p1e p1eb sa sab sb sbb ta tab tb tbb dpa dpab dpb dpbb i0 i0b i1 i1b i2 i2b u0 u0b u1 u1b u2 u2b rs clkgen
++ p1e p1eb sa sab sb sbb ta tab tb tbb ga gab gb gbb dpa dpab dpb dpbb
++ i0e i0eb i1e i1eb i2e i2eb i0 i0b i1 i1b i2 i2b u0 u0b u1 u1b u2 u2b rs clkgen
 
 * resonators
 * Each network integrates without inversion (v[n] = -v[n-2] + k (in - dac), k > 0), so the loop
 * takes its negative signs from crossing stage 2's inputs and the comparator's inputs.
 Xres1 VDDA VSSA INP INN v1p v1n VREFP VREFN VCM vbn vbnc vbpc vbp p1 p1b p2 p2b
-+ p1e p1eb sa sab sb sbb ta tab tb tbb dpa dpab dpb dpbb i0 i0b i1 i1b i2 i2b u0 u0b u1 u1b u2 u2b rs
++ p1e p1eb sa sab sb sbb ta tab tb tbb ga gab gb gbb dpa dpab dpb dpbb
++ i0e i0eb i1e i1eb i2e i2eb i0 i0b i1 i1b i2 i2b u0 u0b u1 u1b u2 u2b rs
 + da dab db dbb res1
 Xres2 VDDA VSSA v1n v1p v2p v2n VREFP VREFN VCM vbn vbnc vbpc vbp p1 p1b p2 p2b
-+ p1e p1eb sa sab sb sbb ta tab tb tbb dpa dpab dpb dpbb i0 i0b i1 i1b i2 i2b u0 u0b u1 u1b u2 u2b rs
++ p1e p1eb sa sab sb sbb ta tab tb tbb ga gab gb gbb dpa dpab dpb dpbb
++ i0e i0eb i1e i1eb i2e i2eb i0 i0b i1 i1b i2 i2b u0 u0b u1 u1b u2 u2b rs
 + da dab db dbb res2
 
 * quantizer and DAC latches

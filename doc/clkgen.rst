@@ -2,9 +2,9 @@ Clock generator
 ===============
 
 ``clkgen`` turns CLK and the sequencer's schedule into every switch phase of both resonators,
-the comparator's strobe and the DAC latch loads. It is transistors only (228 MOSFETs): a
-non-overlap core, the schedule decode, two ranks of latches and one gate and driver pair for
-each phase.
+the comparator's strobe and the DAC latch loads. It is transistors only (310 MOSFETs), written
+as a page of small gates: a non-overlap core, the schedule decode, two ranks of latches and one
+gate and driver pair for each phase.
 
 Phases
 ------
@@ -12,32 +12,42 @@ Phases
 p1 is CLK high and p2 is CLK low, each less a dead time. Period n begins with the rising edge.
 The bus follows S5 in the port list in this order.
 
-======== ==================================================== ===================================
-Phase    High during                                          Drives
-======== ==================================================== ===================================
-P1 P1B   p1                                                   OTA CMFB switches, latch clocks
-P2 P2B   p2                                                   OTA CMFB switches, latch clocks
-STRB     p1e, except the first p1 after reset                 comparator
-LA       p2 of even n (the same timing as DPB)                DAC latch A
-LB       p2 of odd n (the same timing as DPA)                 DAC latch B
-P1E P1EB p1e: p1 started and ended about 0.5 ns earlier       common sampling gates
-SA SAB   TA, two stages later                                 path A input gates
-SB SBB   TB, two stages later                                 path B input gates
-TA TAB   p1e of even n, ending one stage after p1e            path A top-plate gates
-TB TBB   p1e of odd n, ending one stage after p1e             path B top-plate gates
-DPA DPAB p2 of odd n                                          path A dump and DAC gates
-DPB DPBB p2 of even n                                         path B dump and DAC gates
-Ik IkB   p2 of n = k (mod 3) through p1 of n + 1              Kk integrate gates
-Uk UkB   p2 of n = k + 2 (mod 3)                              Kk dump gates
-RS       p2 while in reset                                    reset gates
-======== ==================================================== ===================================
+========== ==================================================== ===================================
+Phase      High during                                          Drives
+========== ==================================================== ===================================
+P1 P1B     p1                                                   OTA CMFB switches, latch clocks
+P2 P2B     p2                                                   OTA CMFB switches, latch clocks
+STRB       p1e, except the first p1 after reset                 comparator
+LA         p2 of even n (the same timing as DPB)                DAC latch A
+LB         p2 of odd n (the same timing as DPA)                 DAC latch B
+P1E P1EB   p1e: p1 started and ended about 0.5 ns earlier       common sampling gates
+SA SAB     TA, two stages later                                 path A input gates
+SB SBB     TB, two stages later                                 path B input gates
+TA TAB     p1e of even n, ending one stage after p1e            path A top plates to the sampling node
+TB TBB     p1e of odd n, ending one stage after p1e             path B top plates to the sampling node
+GA GAB     DPA, ending two stages earlier                       path A top plates to the virtual ground
+GB GBB     DPB, ending two stages earlier                       path B top plates to the virtual ground
+DPA DPAB   p2 of odd n                                          path A bottom-plate dump and DAC gates
+DPB DPBB   p2 of even n                                         path B bottom-plate dump and DAC gates
+IkE IkEB   Ik, ending two stages earlier                        Kk integrate gates on the virtual ground
+Ik IkB     p2 of n = k (mod 3) through p1 of n + 1              Kk integrate gates on the output
+Uk UkB     p2 of n = k + 2 (mod 3)                              Kk dump gates
+RS         p2 while in reset                                    reset gates
+========== ==================================================== ===================================
 
-In reset the p2 phases are replaced by RS with I0, I1, I2 and U1 high, and the dumps and latch
-loads are off (see the reset state in the network notes). The p1 phases in reset are those of
-n = 0.
+In reset the p2 phases are replaced by RS with I0, I1, I2 (and their early lines) and U1 high,
+and the dumps and latch loads are off (see the reset state in the network notes). The p1 phases
+in reset are those of n = 0.
 
 Design
 ------
+
+The cell file holds five gates besides ``clkgen``: an inverter, two- and three-input NAND, two-
+and three-input NOR and a latch. The logic gates take their widths (and the inverter its lengths)
+as parameters. Every PMOS is 0.18 um long (see power-down below). The latch is a pass gate with a
+weak 4 um keeper, so the pass gate overdrives the keeper at ss. ``clkgen`` itself is a list of
+gate instances, grouped by the phases of the table above, and its node names say what they hold
+(``mod0_p2`` is "n mod 3 = 0", held through p2).
 
 The non-overlap core is a pair of cross-coupled NOR gates. Each waits for the other side's
 phase lines through three long-channel inverters, so the dead time is seen after the drivers.
@@ -53,29 +63,40 @@ rank's output in p2 and holds it through the next p1, where it stands for the pe
 The p1 gates use only this second rank. In reset the second rank's parity is forced to even, so
 the first p1 after RST falls is that of n = 0. Ik combines both ranks: it rises when the second
 rank opens in p2 of n = k and falls with p1 of n + 1, so Kk stays in the loop across the gap
-between p2 and p1 and leaves it before K(k+1) arrives.
-
-The latches are pass gates with weak long-channel keepers. Each rank takes the driven output
-of the rank before it, never a node held only by a keeper.
+between p2 and p1 and leaves it before K(k+1) arrives. Each rank takes the driven output of the
+rank before it, never a node held only by a keeper.
 
 Switching order
 ---------------
 
-The networks need a fixed order at the end of p1, and every step of it is one gate driving the
-next, so it holds at every corner without a timing margin to check:
+The networks need a fixed order at the end of each phase. Every step is one gate driving the
+next, so the order holds at every corner. At the end of p1:
 
-1. P1E falls first. The common sampling gate opens and sets the sampling instant for both paths.
-2. TA (or TB) falls two stages later (through P1EB), and TAB (or TBB) rises one stage after
-   that. The top plates now float, holding the sampled charge.
-3. SA (or SB) falls one stage after TAB, and SAB one stage later. The input gates' own charge
+1. P1E falls first. The common sampling gate opens and sets the sampling instant for both paths,
+   here and in the next stage.
+2. IkE falls two stages later (from ``p1e_n``, the predriver of P1E) and IkEB rises one stage
+   after that. The virtual-ground side of Kk is now open.
+3. TA (or TB) falls two stages after P1E (through P1EB), and TAB (or TBB) rises one stage
+   after that. The top plates now float, holding the sampled charge.
+4. P1 falls one stage after P1EB. Ik falls two stages after P1EB, and IkB one stage later. The
+   output side of Kk opens only now, so its channel charge, which depends on the output level,
+   goes to the output and not through Kk onto the virtual ground.
+5. SA (or SB) falls one stage after TAB, and SAB one stage later. The input gates' own charge
    goes to the bottom plates and the input source only, never onto a top plate.
-4. P1 falls one stage after P1EB and takes Ik down with it, so Kk leaves the loop after the
-   next stage and the comparator have taken their sample.
 
-The p2 lines rise only after the last p1 line has fallen, and fall before the first p1 line
-rises. These two dead times keep the dump and integrate phases from overlapping the sampling
-phases. Their rows (``clk_dead_p1_p2`` and ``clk_dead_p2_p1``) need at least 0.3 ns at every
-corner.
+At the end of p2, GAB (or GBB) rises one stage after ``p2_core`` falls, and GA (or GB) falls
+with P2. The dumped top plates leave the virtual ground two stages before DPA (or DPB) opens the
+bottom-plate dump and DAC gates, as in bottom-plate sampling. Before this generator the
+virtual-ground gates took the same lines as the output and bottom-plate gates (Ik and DPA), so
+for low outputs the output side opened first. The coefficient fit showed it as a dump share of
+1.013 and a carry of -1.7% in ``res1`` at slow (1.022 and -2.5% in ``res2``).
+
+The early lines close only after the late ones could: GAB needs P2 high, GA follows P2's own
+predriver, and IkE rises with Ik when the second rank opens in p2. The p2 lines therefore still
+rise only after the last p1 line has fallen, and fall before the first p1 line rises. These two
+dead times keep the dump and integrate phases from overlapping the sampling phases. Their rows
+(``clk_dead_p1_p2`` and ``clk_dead_p2_p1``) need at least 0.3 ns at every corner, and the lead
+of the virtual-ground lines (``clk_vg_lead``) at least 0.15 ns.
 
 At the start of p1 no order is needed beyond the dead time. P1E still rises first and SA and SAB
 last, because they come from the same chain.

@@ -22,12 +22,17 @@ In p1 of an even period, path A's bottom plates track the input through the inpu
 its top plates sit on a sampling node (``xp``, ``xn``) that one common gate on p1e ties to VCM.
 p1e opens first and defines the sampling instant for both paths. The top plates then leave the
 sampling node on TA, and only after that do the input gates open on SA. In p2 of the next period
-the path is dumped: its top plates go to the virtual ground on DPA, and its bottom plates go to
-VREFP or VREFN through a series pair, one gate on the dump phase next to the plate and one on
-the DAC bit. Path B does the same one period later, on SB, TB, DPB and the DB bit.
+the path is dumped: its top plates go to the virtual ground on GA, and its bottom plates go to
+VREFP or VREFN through a series pair, one gate on DPA next to the plate and one on the DAC bit.
+At the end of the dump GA opens before DPA, so the top plates leave the virtual ground before
+the bottom-plate gates let their charge go. Path B does the same one period later, on SB, TB,
+GB, DPB and the DB bit.
 
-In p2 of period n, K(n mod 3) is empty and integrates between VG and VOUT (phase Ik). It stays
-in the loop through the following p1, so the next stage and the comparator see a held output.
+In p2 of period n, K(n mod 3) is empty and integrates between VG and VOUT (IkE on the
+virtual-ground side, Ik on the output side). It stays in the loop through the following p1, so
+the next stage and the comparator see a held output. At the end of that p1 the virtual-ground
+side opens first (IkE falls two stages before Ik), so the output gate's channel charge, which
+depends on the output level, cannot reach the virtual ground through the held capacitor.
 K((n+1) mod 3), which holds v[n-2], is dumped on Uk: its virtual-ground plate goes to the other
 side's virtual ground and its output plate is joined to the other side's output plate. The
 join returns both output plates to the output common mode, which the CMFB holds at VCM, with
@@ -53,9 +58,11 @@ VOUTP VOUTN                  OTA outputs
 VREFP VREFN VCM              references, 1.3 V, 0.5 V and 0.9 V
 P1E P1EB                     common sampling gate
 SA SAB SB SBB                input gates of path A and path B
-TA TAB TB TBB                top-plate gates of path A and path B
-DPA DPAB DPB DPBB            dump of path A and path B
-I0 I0B I1 I1B I2 I2B         Kk in the feedback
+TA TAB TB TBB                top plates of path A and path B to the sampling node
+GA GAB GB GBB                top plates of path A and path B to the virtual ground
+DPA DPAB DPB DPBB            bottom-plate dump of path A and path B
+I0E I0EB I1E I1EB I2E I2EB   Kk in the feedback, virtual-ground side
+I0 I0B I1 I1B I2 I2B         Kk in the feedback, output side
 U0 U0B U1 U1B U2 U2B         Kk dumped into the other side
 RS                           reset
 DA DAB DB DBB                DAC latch of path A and path B (high: d = +1)

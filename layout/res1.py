@@ -17,7 +17,8 @@ GDS = os.path.join(ROOT, "build", "gds", "res1.gds")
 PNG = os.path.join(ROOT, "doc", "res1_layout.png")
 
 PORTS = ("VDDA VSSA VINP VINN VOUTP VOUTN VREFP VREFN VCM VBN VBNC VBPC VBP P1 P1B P2 P2B P1E P1EB "
-         "SA SAB SB SBB TA TAB TB TBB DPA DPAB DPB DPBB I0 I0B I1 I1B I2 I2B U0 U0B U1 U1B U2 U2B RS "
+         "SA SAB SB SBB TA TAB TB TBB GA GAB GB GBB DPA DPAB DPB DPBB "
+         "I0E I0EB I1E I1EB I2E I2EB I0 I0B I1 I1B I2 I2B U0 U0B U1 U1B U2 U2B RS "
          "DA DAB DB DBB").split()
 
 NL, PL, NS, PS = "nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_01v8", "pfet_01v8"
@@ -66,8 +67,8 @@ def switch_rows(lib, side):
                    device(lib, NS, 10, 0.15, f"{path}{side}_rn", bit, "VREFN"),
                    device(lib, NL, 1, 0.15, plate_t, "RS", "VCM"),
                    device(lib, NL, 1, 0.15, plate_b, "RS", "VCM")]
-        bottom += [device(lib, NL, 10, 0.15, plate_t, f"DP{ab}", n["vg"]),
-                   device(lib, PL, 25, 0.35, plate_t, f"DP{ab}B", n["vg"])]
+        bottom += [device(lib, NL, 10, 0.15, plate_t, f"G{ab}", n["vg"]),
+                   device(lib, PL, 25, 0.35, plate_t, f"G{ab}B", n["vg"])]
 
     top.append(device(lib, PL, 50, 0.35, n["x"], "P1EB", "VCM"))
     middle.append(device(lib, NL, 20, 0.15, n["x"], "P1E", "VCM"))
@@ -82,8 +83,8 @@ def switch_rows(lib, side):
             midpoint = f"z{k}{side}{plate}"
             middle += [device(lib, NL, 4, 0.15, f"k{k}{side}_{plate}", previous, midpoint),
                        device(lib, NL, 4, 0.15, midpoint, "P1E", "VCM")]
-        bottom += [device(lib, NL, 40, 0.15, plate_g, f"I{k}", n["vg"]),
-                   device(lib, PL, 100, 0.35, plate_g, f"I{k}B", n["vg"]),
+        bottom += [device(lib, NL, 40, 0.15, plate_g, f"I{k}E", n["vg"]),
+                   device(lib, PL, 100, 0.35, plate_g, f"I{k}EB", n["vg"]),
                    device(lib, NL, 20, 0.15, plate_g, f"U{k}", n["vg_other"]),
                    device(lib, PL, 50, 0.35, plate_g, f"U{k}B", n["vg_other"])]
     bottom.append(device(lib, NL, 2, 0.15, n["vg"], "RS", "VCM"))

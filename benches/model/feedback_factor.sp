@@ -22,11 +22,13 @@ Vo2p o2p 0 dc 0.9 ac 0.5
 Vo2n o2n 0 dc 0.9 ac -0.5
 
 * p2 of period 1: K1 integrates, K2 is dumped, path A is dumped with its DAC bit high
-* P1 P1B P2 P2B P1E P1EB SA SAB SB SBB TA TAB TB TBB DPA DPAB DPB DPBB I0 I0B I1 I1B I2 I2B U0 U0B U1 U1B U2 U2B RS DA DAB DB DBB
+* P1 P1B P2 P2B P1E P1EB SA SAB SB SBB TA TAB TB TBB GA GAB GB GBB DPA DPAB DPB DPBB I0E I0EB I1E I1EB I2E I2EB I0 I0B I1 I1B I2 I2B U0 U0B U1 U1B U2 U2B RS DA DAB DB DBB
 Xr1 vdd 0 vin vin o1p o1n vrefp vrefn vcm vbn vbnc vbpc vbp
-+ lo hi hi lo lo hi lo hi lo hi lo hi lo hi hi lo lo hi lo hi hi lo lo hi lo hi lo hi hi lo rs hi lo hi lo res1
++ lo hi hi lo lo hi lo hi lo hi lo hi lo hi hi lo lo hi
++ hi lo lo hi lo hi hi lo lo hi lo hi hi lo lo hi lo hi lo hi hi lo rs hi lo hi lo res1
 Xr2 vdd 0 vin vin o2p o2n vrefp vrefn vcm vbn vbnc vbpc vbp
-+ lo hi hi lo lo hi lo hi lo hi lo hi lo hi hi lo lo hi lo hi hi lo lo hi lo hi lo hi hi lo rs hi lo hi lo res2
++ lo hi hi lo lo hi lo hi lo hi lo hi lo hi hi lo lo hi
++ hi lo lo hi lo hi hi lo lo hi lo hi hi lo lo hi lo hi lo hi hi lo rs hi lo hi lo res2
 
 * MIM constants of the corner, for the capacitor values that go with the divider
 Bmimca mim_ca 0 v={sw_cap_mim_ca*1e15}

@@ -31,10 +31,10 @@ Bsbb sbb 0 v=v(vdd)*(1-v(path))
 
 * Every node gets a DC path: top plates through the sampling node to VCM, feedback capacitors
 * between the virtual grounds and the held outputs, CMFB line on VBN.
-* P1 P1B P2 P2B P1E P1EB SA SAB SB SBB TA TAB TB TBB DPA DPAB DPB DPBB I0 I0B I1 I1B I2 I2B U0 U0B U1 U1B U2 U2B RS DA DAB DB DBB
+* P1 P1B P2 P2B P1E P1EB SA SAB SB SBB TA TAB TB TBB GA GAB GB GBB DPA DPAB DPB DPBB I0E I0EB I1E I1EB I2E I2EB I0 I0B I1 I1B I2 I2B U0 U0B U1 U1B U2 U2B RS DA DAB DB DBB
 Xr vdd 0 vin vin outp outn vrefp vrefn vcm vbn vbnc vbpc vbp
 + hi lo hi lo hi lo sa sab sb sbb hi lo hi lo dachi daclo dachi daclo
-+ hi lo hi lo hi lo lo hi lo hi lo hi lo dachi daclo dachi daclo res1
++ dachi daclo dachi daclo hi lo hi lo hi lo hi lo hi lo hi lo lo hi lo hi lo hi lo dachi daclo dachi daclo res1
 
 * MIM constants of the corner, for Ci1
 Bmimca mim_ca 0 v={sw_cap_mim_ca*1e15}
