@@ -74,18 +74,18 @@ Cl2n o2n 0 20f
 .option maxstep=0.05n
 .control
 save vddd p1 p1b p2 p2b strb la lb p1e p1eb sa sab sb sbb ta tab tb tbb ga gab gb gbb dpa dpab dpb dpbb i0e i0eb i1e i1eb i2e i2eb i0 i0b i1 i1b i2 i2b u0 u0b u1 u1b u2 u2b rs clk
-save @m.xr2.xnet.xmtapn.msky130_fd_pr__nfet_01v8_lvt[id] @m.xr2.xnet.xmtapp.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xr2.xnet.xmgapn.msky130_fd_pr__nfet_01v8_lvt[id] @m.xr2.xnet.xmgapp.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xr2.xnet.xmzapt.msky130_fd_pr__nfet_01v8_lvt[id]
-save @m.xr2.xnet.xmtann.msky130_fd_pr__nfet_01v8_lvt[id] @m.xr2.xnet.xmtanp.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xr2.xnet.xmgann.msky130_fd_pr__nfet_01v8_lvt[id] @m.xr2.xnet.xmganp.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xr2.xnet.xmzant.msky130_fd_pr__nfet_01v8_lvt[id]
-save @m.xr2.xnet.xmk0pgn.msky130_fd_pr__nfet_01v8_lvt[id] @m.xr2.xnet.xmk0pgp.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xr2.xnet.xmk0pdn.msky130_fd_pr__nfet_01v8_lvt[id] @m.xr2.xnet.xmk0pdp.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xr2.xnet.xmz0pga.msky130_fd_pr__nfet_01v8_lvt[id]
-save @m.xr2.xnet.xmk0ngn.msky130_fd_pr__nfet_01v8_lvt[id] @m.xr2.xnet.xmk0ngp.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xr2.xnet.xmk0ndn.msky130_fd_pr__nfet_01v8_lvt[id] @m.xr2.xnet.xmk0ndp.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xr2.xnet.xmz0nga.msky130_fd_pr__nfet_01v8_lvt[id]
+save @m.xr2.xnet.xap.xmtn.msky130_fd_pr__nfet_01v8_lvt[id] @m.xr2.xnet.xap.xmtp.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xr2.xnet.xap.xmgn.msky130_fd_pr__nfet_01v8_lvt[id] @m.xr2.xnet.xap.xmgp.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xr2.xnet.xap.xmzt.msky130_fd_pr__nfet_01v8_lvt[id]
+save @m.xr2.xnet.xan.xmtn.msky130_fd_pr__nfet_01v8_lvt[id] @m.xr2.xnet.xan.xmtp.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xr2.xnet.xan.xmgn.msky130_fd_pr__nfet_01v8_lvt[id] @m.xr2.xnet.xan.xmgp.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xr2.xnet.xan.xmzt.msky130_fd_pr__nfet_01v8_lvt[id]
+save @m.xr2.xnet.xk0.xmgpn.msky130_fd_pr__nfet_01v8_lvt[id] @m.xr2.xnet.xk0.xmgpp.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xr2.xnet.xk0.xmdpn.msky130_fd_pr__nfet_01v8_lvt[id] @m.xr2.xnet.xk0.xmdpp.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xr2.xnet.xk0.xmzgpa.msky130_fd_pr__nfet_01v8_lvt[id]
+save @m.xr2.xnet.xk0.xmgnn.msky130_fd_pr__nfet_01v8_lvt[id] @m.xr2.xnet.xk0.xmgnp.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xr2.xnet.xk0.xmdnn.msky130_fd_pr__nfet_01v8_lvt[id] @m.xr2.xnet.xk0.xmdnp.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xr2.xnet.xk0.xmzgna.msky130_fd_pr__nfet_01v8_lvt[id]
 run
 
 * every phase line, for the timepoint table of benches/edge_points.py
@@ -203,10 +203,10 @@ let vg_lead_ns = min(vg_lead_k_ns, vg_lead_top_ns)
 * simulates as a schematic, because an extracted layout does not keep device names.
 let t1 = tc4 + 30e-9
 let t2 = tc5 + 24e-9
-let top_p = @m.xr2.xnet.xmtapn.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xr2.xnet.xmtapp.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xr2.xnet.xmgapn.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xr2.xnet.xmgapp.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xr2.xnet.xmzapt.msky130_fd_pr__nfet_01v8_lvt[id]
-let top_n = @m.xr2.xnet.xmtann.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xr2.xnet.xmtanp.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xr2.xnet.xmgann.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xr2.xnet.xmganp.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xr2.xnet.xmzant.msky130_fd_pr__nfet_01v8_lvt[id]
-let k0_p = @m.xr2.xnet.xmk0pgn.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xr2.xnet.xmk0pgp.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xr2.xnet.xmk0pdn.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xr2.xnet.xmk0pdp.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xr2.xnet.xmz0pga.msky130_fd_pr__nfet_01v8_lvt[id]
-let k0_n = @m.xr2.xnet.xmk0ngn.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xr2.xnet.xmk0ngp.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xr2.xnet.xmk0ndn.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xr2.xnet.xmk0ndp.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xr2.xnet.xmz0nga.msky130_fd_pr__nfet_01v8_lvt[id]
+let top_p = @m.xr2.xnet.xap.xmtn.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xr2.xnet.xap.xmtp.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xr2.xnet.xap.xmgn.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xr2.xnet.xap.xmgp.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xr2.xnet.xap.xmzt.msky130_fd_pr__nfet_01v8_lvt[id]
+let top_n = @m.xr2.xnet.xan.xmtn.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xr2.xnet.xan.xmtp.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xr2.xnet.xan.xmgn.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xr2.xnet.xan.xmgp.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xr2.xnet.xan.xmzt.msky130_fd_pr__nfet_01v8_lvt[id]
+let k0_p = @m.xr2.xnet.xk0.xmgpn.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xr2.xnet.xk0.xmgpp.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xr2.xnet.xk0.xmdpn.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xr2.xnet.xk0.xmdpp.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xr2.xnet.xk0.xmzgpa.msky130_fd_pr__nfet_01v8_lvt[id]
+let k0_n = @m.xr2.xnet.xk0.xmgnn.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xr2.xnet.xk0.xmgnp.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xr2.xnet.xk0.xmdnn.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xr2.xnet.xk0.xmdnp.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xr2.xnet.xk0.xmzgna.msky130_fd_pr__nfet_01v8_lvt[id]
 let top_diff = top_p - top_n
 let k0_diff = k0_p - k0_n
 meas tran q_top integ top_diff from=$&t1 to=$&t2

@@ -8,6 +8,15 @@ capacitors are ``cap_mim_m3_1`` units, one instance each, so that they mismatch 
 ``res1`` and ``res2`` join a network with an ``ota``. In them the P side's feedback capacitors
 run from VOUTP to VGP, so VGP goes to the OTA's inverting input.
 
+Each network is written as a page of two subcircuits of its own. ``p2p1_path`` (``p2p2_path``)
+is one path on one side: the input capacitor's units with their input, top-plate,
+virtual-ground, dump and DAC gates. ``p2p1_feedback`` (``p2p2_feedback``) is one rotating
+capacitor on both sides: its units with the integrate, dump, output-join and common-mode reset
+gates. Four path instances, three feedback instances, the common sampling gates and the
+virtual-ground resets make up the network. The plates are ports of these subcircuits, so they
+keep their names (``ap_t``, ``k0p_g``) in the schematic and in the extracted netlist, and every
+device and MIM unit is still its own instance.
+
 ============ ================================ ==================================
 Network      Input capacitor, each side        Feedback capacitor, each side
 ============ ================================ ==================================

@@ -31,8 +31,8 @@ def spice_number(text):
     return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
 
 
-def subckt_lines(text, name):
-    """Element lines of one subcircuit, continuations joined, comments dropped, lower case."""
+def subckt_ports_and_lines(text, name):
+    """Ports and element lines of one subcircuit, continuations joined, comments dropped, lower case."""
     lines = []
     for raw in text.lower().splitlines():
         line = raw.split("$", 1)[0].rstrip()
@@ -44,19 +44,49 @@ def subckt_lines(text, name):
             lines[-1] += " " + line[1:].strip()
         else:
             lines.append(line.strip())
-    body, inside = [], False
+    body, ports, inside = [], [], False
     for line in lines:
         words = line.split()
         if words[0] == ".subckt" and len(words) > 1 and words[1] == name.lower():
             inside = True
+            ports = [word for word in words[2:] if "=" not in word]
             continue
         if inside and words[0] == ".ends":
-            return body
+            return ports, body
         if inside and words[0] == ".subckt":
             break
         if inside:
             body.append(line)
     raise BlockFigureError(f"no complete subcircuit {name} in the netlist")
+
+
+def subckt_lines(text, name):
+    """Element lines of one subcircuit, continuations joined, comments dropped, lower case."""
+    return subckt_ports_and_lines(text, name)[1]
+
+
+def flat_capacitors(text, name, prefix="", nets=None):
+    """capacitors() of a subcircuit and of the subcircuits that it instantiates from the same
+    netlist, with their nets named as in the top one (a port by the net it is joined to, an
+    inner net as instance.net)."""
+    defined = set(re.findall(r"^\s*\.subckt\s+(\S+)", text.lower(), re.MULTILINE))
+    ports, lines = subckt_ports_and_lines(text, name)
+
+    def net(node):
+        return node if nets is None else nets.get(node, prefix + node)
+
+    found = [(net(first), net(second), value) for first, second, value in capacitors(lines)]
+    for line in lines:
+        words = line.split()
+        nodes = [word for word in words[1:] if "=" not in word]
+        if not words[0].startswith("x") or MIM in words or not nodes or nodes[-1] not in defined:
+            continue
+        child_ports, _ = subckt_ports_and_lines(text, nodes[-1])
+        if len(child_ports) != len(nodes) - 1:
+            raise BlockFigureError(f"{words[0]}: {len(nodes) - 1} nodes for the {len(child_ports)} ports of {nodes[-1]}")
+        joined = dict(zip(child_ports, (net(node) for node in nodes[:-1])))
+        found += flat_capacitors(text, nodes[-1], f"{prefix}{words[0]}.", joined)
+    return found
 
 
 def capacitors(lines):
@@ -106,8 +136,8 @@ def network(netlist_text, resonator):
         caps = capacitors(subckt_lines(netlist_text, "res1"))
         if any(node.startswith("xnet_") for first, second, _ in caps for node in (first, second)):
             return caps, "xnet_"
-        return capacitors(subckt_lines(netlist_text, "p2p1")), ""
-    return capacitors(subckt_lines(netlist_text, "p2p2")), ""
+        return flat_capacitors(netlist_text, "p2p1"), ""
+    return flat_capacitors(netlist_text, "p2p2"), ""
 
 
 def network_capacitors(netlist_text, resonator, mim_ca, mim_dw):

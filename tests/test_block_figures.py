@@ -92,6 +92,35 @@ def test_schematic_res1_reads_p2p1():
     assert rotating == pytest.approx(8 * UNIT_F)
 
 
+def paged_p2p1(unit_um=UNIT_UM):
+    """A schematic p2p1 written as path and feedback subcircuits, as cells/p2p1.spice is."""
+    lines = [".subckt path top bottom VSSA", mim("i0", "top", "bottom", unit_um), mim("i1", "top", "bottom", unit_um),
+             "Cw bottom VSSA 10f", ".ends path",
+             ".subckt feedback gp op gn on", *(mim(f"p{unit}", "gp", "op", unit_um) for unit in range(8)),
+             *(mim(f"n{unit}", "gn", "on", unit_um) for unit in range(8)), "Cjoin op inner 1f", ".ends feedback",
+             ".subckt p2p1 VDDA VSSA VOUTP"]
+    lines += [f"X{gate} {gate}_t {gate}_b VSSA path" for gate in block_figures.GATES]
+    lines += [f"Xk{k} k{k}p_g k{k}p_o k{k}n_g k{k}n_o feedback" for k in range(3)]
+    lines += [".ends p2p1", ".subckt res1 VDDA VSSA", "Xnet VDDA VSSA vout p2p1", ".ends res1"]
+    return "\n".join(lines) + "\n"
+
+
+def test_paged_p2p1_reads_as_flat():
+    inputs, rotating = block_figures.network_capacitors(paged_p2p1(), "res1", MIM_CA, MIM_DW)
+    assert inputs == pytest.approx({gate: 2 * UNIT_F for gate in block_figures.GATES})
+    assert rotating == pytest.approx(8 * UNIT_F)
+    caps = block_figures.flat_capacitors(paged_p2p1(), "p2p1")
+    # ports take the net they join, inner nets the instance's name
+    assert ("ap_b", "vssa", pytest.approx(10e-15)) in caps
+    assert ("k1p_o", "xk1.inner", pytest.approx(1e-15)) in caps
+
+
+def test_paged_p2p1_with_a_wrong_instance_fails():
+    text = paged_p2p1().replace("Xk2 k2p_g k2p_o k2n_g k2n_o feedback", "Xk2 k2p_g k2p_o k2n_g feedback")
+    with pytest.raises(BlockFigureError, match="3 nodes for the 4 ports"):
+        block_figures.network_capacitors(text, "res1", MIM_CA, MIM_DW)
+
+
 def test_output_loads_leave_the_ota_out():
     first, second = block_figures.output_loads(netlist_text(), MIM_CA, MIM_DW)
     # plain wiring only on res1 (the 14 um MIM is the OTA's)
