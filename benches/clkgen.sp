@@ -194,6 +194,26 @@ let lead_a = min(a_dump_n, a_dump_p) - max(a_vg_n, a_vg_p)
 let vg_lead_top_ns = min(lead_a, lead_b) * 1e9
 let vg_lead_ns = min(vg_lead_k_ns, vg_lead_top_ns)
 
+* The same lead from edge end to edge start: the virtual-ground gate is off once its lines are
+* past 20 and 80% of the supply, and the other gate starts to let go when its lines are.
+let low = vsup * 0.2
+let high = vsup * 0.8
+let wa = tc4 + 20e-9
+let wb = tc4 + 32e-9
+meas tran k0_vg_n_end when v(i0e)=low fall=1 from=$&wa to=$&wb
+meas tran k0_vg_p_end when v(i0eb)=high rise=1 from=$&wa to=$&wb
+meas tran k0_out_n_start when v(i0)=high fall=1 from=$&wa to=$&wb
+meas tran k0_out_p_start when v(i0b)=low rise=1 from=$&wa to=$&wb
+let wa = tc5 - 5e-9
+let wb = tc5 + 8e-9
+meas tran b_vg_n_end when v(gb)=low fall=1 from=$&wa to=$&wb
+meas tran b_vg_p_end when v(gbb)=high rise=1 from=$&wa to=$&wb
+meas tran b_dump_n_start when v(dpb)=high fall=1 from=$&wa to=$&wb
+meas tran b_dump_p_start when v(dpbb)=low rise=1 from=$&wa to=$&wb
+let edge_k0 = min(k0_out_n_start, k0_out_p_start) - max(k0_vg_n_end, k0_vg_p_end)
+let edge_b = min(b_dump_n_start, b_dump_p_start) - max(b_vg_n_end, b_vg_p_end)
+let vg_lead_edges_ns = min(edge_k0, edge_b) * 1e9
+
 * Held charges across the schedule change at the start of period 5: on path A's top plates from
 * the end of their sampling to just before their dump, and on K0's virtual-ground plates from
 * leaving the loop to just before their dump, P side minus N side. A held node gains charge only
@@ -222,6 +242,7 @@ echo "lead_input_ns = $&lead_input_ns"
 echo "vg_lead_ns = $&vg_lead_ns"
 echo "vg_lead_k_ns = $&vg_lead_k_ns"
 echo "vg_lead_top_ns = $&vg_lead_top_ns"
+echo "vg_lead_edges_ns = $&vg_lead_edges_ns"
 echo "held_ci_fc = $&held_ci_fc"
 echo "held_k_fc = $&held_k_fc"
 echo "held_ci_p_fc = $&held_ci_p_fc"

@@ -105,6 +105,7 @@ Xmod1_p1 mod1_p2 P2 P2B mod1_p1 mod1_n_p1 VDDD VSSD clkgen_latch
 Xpath_p1 next_a P2 P2B path_a_p1 path_b_p1 VDDD VSSD clkgen_latch
 Xreset_p1 run_p2 P2 P2B run_p1 reset_p1 VDDD VSSD clkgen_latch
 Xmod2_p1 mod0_p1 mod1_p1 mod2_p1 VDDD VSSD clkgen_nor2 wn=0.5 wp=1.3
+Xmod2_n_p1 mod2_p1 mod2_n_p1 VDDD VSSD clkgen_inv wn=0.5 wp=1.3
 
 * P1 P1B
 Xp1e_n p1_core p1e_n VDDD VSSD clkgen_inv wn=2 wp=5.2
@@ -121,11 +122,11 @@ XSTRB p1e_n reset_p1 STRB VDDD VSSD clkgen_nor2 wn=1 wp=6.24
 
 * LA LB DPA DPAB DPB DPBB
 * A DAC latch loads with the other path's dump.
-Xdump_a_n P2 odd_p2 run_p2 dump_a_n VDDD VSSD clkgen_nand3 wn=2 wp=2.6
+Xdump_a_n P2 odd_p2 run_p2 dump_a_n VDDD VSSD clkgen_nand3 wn=2 wp=1.95
 XDPA dump_a_n DPA VDDD VSSD clkgen_inv wn=2.4 wp=6.24
 XDPAB DPA DPAB VDDD VSSD clkgen_inv wn=2.4 wp=6.24
 XLB dump_a_n LB VDDD VSSD clkgen_inv wn=0.42 wp=0.78
-Xdump_b_n P2 even_p2 run_p2 dump_b_n VDDD VSSD clkgen_nand3 wn=2 wp=2.6
+Xdump_b_n P2 even_p2 run_p2 dump_b_n VDDD VSSD clkgen_nand3 wn=2 wp=1.95
 XDPB dump_b_n DPB VDDD VSSD clkgen_inv wn=2.4 wp=6.24
 XDPBB DPB DPBB VDDD VSSD clkgen_inv wn=2.4 wp=6.24
 XLA dump_b_n LA VDDD VSSD clkgen_inv wn=0.42 wp=0.78
@@ -157,41 +158,46 @@ XSBB SB SBB VDDD VSSD clkgen_inv wn=3.6 wp=9.36
 * after P2 has risen, which keeps the dead time after p1.
 Xdump_a_off odd_p2 run_p2 dump_a_off VDDD VSSD clkgen_nand2 wn=0.5 wp=0.65
 Xdump_a_on dump_a_off dump_a_on VDDD VSSD clkgen_inv wn=0.5 wp=1.3
-XGA p2_n dump_a_off GA VDDD VSSD clkgen_nor2 wn=1.2 wp=4.68
+XGA p2_n dump_a_off GA VDDD VSSD clkgen_nor2 wn=3 wp=4.68
 XGAB p2_core P2 dump_a_on GAB VDDD VSSD clkgen_nand3 wn=3.6 wp=6.24
 Xdump_b_off even_p2 run_p2 dump_b_off VDDD VSSD clkgen_nand2 wn=0.5 wp=0.65
 Xdump_b_on dump_b_off dump_b_on VDDD VSSD clkgen_inv wn=0.5 wp=1.3
-XGB p2_n dump_b_off GB VDDD VSSD clkgen_nor2 wn=1.2 wp=4.68
+XGB p2_n dump_b_off GB VDDD VSSD clkgen_nor2 wn=3 wp=4.68
 XGBB p2_core P2 dump_b_on GBB VDDD VSSD clkgen_nand3 wn=3.6 wp=6.24
 
 * I0E I0EB I1E I1EB I2E I2EB I0 I0B I1 I1B I2 I2B
 * Ik rises in p2 of n = k (mod 3) and falls at the end of p1 of n + 1. The held state of the
 * second rank bridges the gap between p2 and p1, so Kk never leaves the loop in between.
-* The virtual-ground lines IkE take the end of p1 from p1e_n, the output lines Ik from P1EB two
-* stages later, so the virtual-ground side of Kk opens first, after the next stage has sampled.
+* The virtual-ground lines IkE take the end of p1 from p1e_n and the output lines Ik from P1,
+* four stages apart, so the virtual-ground side of Kk is off before the output side starts to
+* open, and it opens only after the next stage has sampled. Ik takes P1 itself, not P1B, because
+* P1 rises before the first rank can change at the start of p1.
 Xhold0_early mod0_n_p2 p1e_n hold0_early VDDD VSSD clkgen_nand2 wn=1 wp=1.3
 Xkeep0_early mod0_p1 hold0_early keep0_early_n VDDD VSSD clkgen_nand2 wn=1 wp=1.3
 XI0E keep0_early_n reset_n I0E VDDD VSSD clkgen_nand2 wn=3.6 wp=4.68
 XI0EB I0E I0EB VDDD VSSD clkgen_inv wn=5.4 wp=14.04
-Xhold0 mod0_n_p2 P1EB hold0 VDDD VSSD clkgen_nand2 wn=1 wp=1.3
-Xkeep0 mod0_p1 hold0 keep0_n VDDD VSSD clkgen_nand2 wn=1 wp=1.3
-XI0 keep0_n reset_n I0 VDDD VSSD clkgen_nand2 wn=1.8 wp=3.12
+Xhold0 mod0_p2 P1 hold0_n VDDD VSSD clkgen_nor2 wn=0.5 wp=1.3
+Xkeep0 mod0_n_p1 hold0_n keep0 VDDD VSSD clkgen_nor2 wn=0.5 wp=1.3
+XI0_n keep0 RS I0_n VDDD VSSD clkgen_nor2 wn=1 wp=2.6
+XI0 I0_n I0 VDDD VSSD clkgen_inv wn=1.2 wp=3.12
 XI0B I0 I0B VDDD VSSD clkgen_inv wn=1.8 wp=4.68
 Xhold1_early mod1_n_p2 p1e_n hold1_early VDDD VSSD clkgen_nand2 wn=1 wp=1.3
 Xkeep1_early mod1_p1 hold1_early keep1_early_n VDDD VSSD clkgen_nand2 wn=1 wp=1.3
 XI1E keep1_early_n reset_n I1E VDDD VSSD clkgen_nand2 wn=3.6 wp=4.68
 XI1EB I1E I1EB VDDD VSSD clkgen_inv wn=5.4 wp=14.04
-Xhold1 mod1_n_p2 P1EB hold1 VDDD VSSD clkgen_nand2 wn=1 wp=1.3
-Xkeep1 mod1_p1 hold1 keep1_n VDDD VSSD clkgen_nand2 wn=1 wp=1.3
-XI1 keep1_n reset_n I1 VDDD VSSD clkgen_nand2 wn=1.8 wp=3.12
+Xhold1 mod1_p2 P1 hold1_n VDDD VSSD clkgen_nor2 wn=0.5 wp=1.3
+Xkeep1 mod1_n_p1 hold1_n keep1 VDDD VSSD clkgen_nor2 wn=0.5 wp=1.3
+XI1_n keep1 RS I1_n VDDD VSSD clkgen_nor2 wn=1 wp=2.6
+XI1 I1_n I1 VDDD VSSD clkgen_inv wn=1.2 wp=3.12
 XI1B I1 I1B VDDD VSSD clkgen_inv wn=1.8 wp=4.68
 Xhold2_early mod2_n_p2 p1e_n hold2_early VDDD VSSD clkgen_nand2 wn=1 wp=1.3
 Xkeep2_early mod2_p1 hold2_early keep2_early_n VDDD VSSD clkgen_nand2 wn=1 wp=1.3
 XI2E keep2_early_n reset_n I2E VDDD VSSD clkgen_nand2 wn=3.6 wp=4.68
 XI2EB I2E I2EB VDDD VSSD clkgen_inv wn=5.4 wp=14.04
-Xhold2 mod2_n_p2 P1EB hold2 VDDD VSSD clkgen_nand2 wn=1 wp=1.3
-Xkeep2 mod2_p1 hold2 keep2_n VDDD VSSD clkgen_nand2 wn=1 wp=1.3
-XI2 keep2_n reset_n I2 VDDD VSSD clkgen_nand2 wn=1.8 wp=3.12
+Xhold2 mod2_p2 P1 hold2_n VDDD VSSD clkgen_nor2 wn=0.5 wp=1.3
+Xkeep2 mod2_n_p1 hold2_n keep2 VDDD VSSD clkgen_nor2 wn=0.5 wp=1.3
+XI2_n keep2 RS I2_n VDDD VSSD clkgen_nor2 wn=1 wp=2.6
+XI2 I2_n I2 VDDD VSSD clkgen_inv wn=1.2 wp=3.12
 XI2B I2 I2B VDDD VSSD clkgen_inv wn=1.8 wp=4.68
 
 * U0 U0B U1 U1B U2 U2B

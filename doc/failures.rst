@@ -316,3 +316,30 @@ Slow corner's loop record refused as having no tone
    noise rises towards fs/2. The check now looks for the tone in the 4 to 6 MHz span only, where
    a tone placed in the wrong band still fails (``tests/test_spectrum.py``). The same record then
    gives -6.02 dBFS and 13.4 dB.
+
+Clock generator, virtual-ground order
+-------------------------------------
+
+Output side of a feedback capacitor opened before its virtual-ground side
+   The integrate gates of Kk took Ik and IkB on both plates, and Ik fell with P1, about 1.2 ns
+   after P1E. Which gate opened last then depended on the voltage it passed, and for low
+   outputs the output gate opened first, so its channel charge went through the held Kk into
+   the still-connected virtual ground. The coefficient fit gave a dump share of 1.013 and a
+   carry of -1.7% in ``res1`` at slow (1.022 and -2.5% in ``res2``). The top-plate gates to the
+   virtual ground opened together with the bottom-plate dump and DAC gates in the same way. The
+   virtual-ground gates now have lines of their own (IkE, GA, GB) that open two stages ahead,
+   and the ``clkgen`` bench reports the lead (``vg_lead_ns``).
+
+First early lines led by 0.07 ns or less
+   The first early lines were plain inverters after the early gate. IkEB, which drives the
+   100 um PMOS of every virtual-ground gate (about 0.8 pF), rose 0.36 ns after IkE, and GBB was
+   as slow, so the top-plate lead was -0.07 ns at tt. GAB and GBB are now NAND gates of
+   ``p2_core``, P2 and the path select, one stage ahead of P2's predriver, and the IkEB drivers
+   are 1.5 times wider. The lead is 0.18 ns at fast and 0.22 ns at tt (schematic).
+
+Held charge read from a floating bottom plate
+   ``clk_held_charge`` read the voltage across a held Ci, whose bottom plate floats and follows
+   path B's bottom plates through 14 to 15 fF of extracted wiring (4.8 fC at tt), while the
+   charge on the top-plate node did not move. A held node gains charge only through the
+   channels of its off switches, so the bench now integrates their drain currents. The probes
+   sit in ``res2``, whose devices keep their names because it is always a schematic.
