@@ -29,7 +29,7 @@ GA GAB     DPA, ending two stages earlier                       path A top plate
 GB GBB     DPB, ending two stages earlier                       path B top plates to the virtual ground
 DPA DPAB   p2 of odd n                                          path A bottom-plate dump and DAC gates
 DPB DPBB   p2 of even n                                         path B bottom-plate dump and DAC gates
-IkE IkEB   Ik, ending two stages earlier                        Kk integrate gates on the virtual ground
+IkE IkEB   Ik, ending four stages earlier                       Kk integrate gates on the virtual ground
 Ik IkB     p2 of n = k (mod 3) through p1 of n + 1              Kk integrate gates on the output
 Uk UkB     p2 of n = k + 2 (mod 3)                              Kk dump gates
 RS         p2 while in reset                                    reset gates
@@ -52,8 +52,8 @@ gate instances, grouped by the phases of the table above, and its node names say
 The non-overlap core is a pair of cross-coupled NOR gates. Each waits for the other side's
 phase lines through three long-channel inverters, so the dead time is seen after the drivers.
 The chain that holds p2 back is the longer one (1.15 um middle stage against 0.35 um),
-because the last p1 lines (SAB, SBB and IkB) switch two stages after P1B, where the chain
-starts, while the last p2 lines switch one stage after P2B.
+because the last p1 lines (IkB) switch four stages after P1B, where the chain starts, while the
+last p2 lines switch one stage after P2B.
 
 The schedule changes after the rising CLK edge: 0.15 ns after it in the ``clkgen`` testbench,
 and about 1.5 ns after it in the loop deck, where the sequencer's bridges and co-simulation add
@@ -74,15 +74,16 @@ next, so the order holds at every corner. At the end of p1:
 
 1. P1E falls first. The common sampling gate opens and sets the sampling instant for both paths,
    here and in the next stage.
-2. IkE falls two stages later (from ``p1e_n``, the predriver of P1E) and IkEB rises one stage
-   after that. The virtual-ground side of Kk is now open.
+2. IkE falls two stages later (its chain starts at ``p1e_n``, the predriver of P1E) and IkEB
+   rises one stage after that. The virtual-ground side of Kk is now open.
 3. TA (or TB) falls two stages after P1E (through P1EB), and TAB (or TBB) rises one stage
    after that. The top plates now float, holding the sampled charge.
-4. P1 falls one stage after P1EB. Ik falls two stages after P1EB, and IkB one stage later. The
-   output side of Kk opens only now, so its channel charge, which depends on the output level,
-   goes to the output and not through Kk onto the virtual ground.
-5. SA (or SB) falls one stage after TAB, and SAB one stage later. The input gates' own charge
+4. SA (or SB) falls one stage after TAB, and SAB one stage later. The input gates' own charge
    goes to the bottom plates and the input source only, never onto a top plate.
+5. P1 falls one stage after P1EB, and Ik four stages after P1, IkB one stage later. The output
+   side of Kk starts to open only after its virtual-ground side is off, so its channel charge,
+   which follows the output level, stays on the output and never passes through Kk onto the
+   virtual ground.
 
 At the end of p2, GAB (or GBB) rises one stage after ``p2_core`` falls, and GA (or GB) falls
 with P2. The dumped top plates leave the virtual ground two stages before DPA (or DPB) opens the
@@ -93,13 +94,12 @@ for low outputs the output side opened first. The coefficient fit showed it as a
 
 The early lines close only after the late ones could: GAB needs P2 high, GA follows P2's own
 predriver, and IkE rises with Ik when the second rank opens in p2. The p2 lines therefore still
-rise only after the last p1 line has fallen, and fall before the first p1 line rises. These two
-dead times keep the dump and integrate phases from overlapping the sampling phases. Their rows
-(``clk_dead_p1_p2`` and ``clk_dead_p2_p1``) need at least 0.3 ns at every corner, and the lead
-of the virtual-ground lines (``clk_vg_lead``) at least 0.15 ns.
+rise only after the last p1 line (IkB) has fallen, and fall before the first p1 line rises.
+These two dead times keep the dump and integrate phases from overlapping the sampling phases.
 
 At the start of p1 no order is needed beyond the dead time. P1E still rises first and SA and SAB
-last, because they come from the same chain.
+last, because they come from the same chain. Ik takes P1 itself and not P1B, because P1 is
+high before the first rank can change, so Ik never dips there.
 
 Simulation cost
 ---------------
@@ -178,31 +178,50 @@ NMOS leak little at any length.
 With the generator's supply measured on its own in the power-down testbench at the fast
 corner, it drew 0.052 uA with the clock stopped low and 0.045 uA with it stopped high, against
 5.27 and 5.49 uA with 0.15 um PMOS. These figures were taken with the wider line drivers of the
-first cut. The present drivers are narrower, so they leak less.
+first cut. With the present gates and early lines, ``signoff sim build/dev/ext.toml pd --corner
+fast`` (``signoff/tatra.toml`` with one bench and one row added) gives 0.133 uA for the whole
+macro, of which 0.081 uA on the digital supply that the generator shares with the sequencer and
+the comparator.
 
 Measurements
 ------------
 
 ``clkgen`` drives both resonators with the schedule moving 0.15 ns after each rising CLK edge,
-inside the shortest gap. ``res1`` is its extracted layout and ``res2`` its schematic. The dead
-times are taken at half supply between the last p1 line to turn off and the first p2 line to
-turn on, and the other way round, in period 4 after reset. The held charges are the change of
-the differential voltage on path A's input capacitor from the end of its sampling to just before
-its dump, and on K0 of the first network from leaving the loop to just before its dump, both
-across the schedule change, times the capacitor.
+inside the shortest gap. The dead times are taken at half supply between the last p1 line to
+turn off and the first p2 line to turn on, and the other way round, in period 4 after reset,
+early lines included.
 
-====== ============ ============ ============== =============== ============ ============
-Corner Dead p1-p2   Dead p2-p1   p1e to TA      TA to SA        Held on Ci1  Held on K0
-====== ============ ============ ============== =============== ============ ============
-fast   0.43 ns      0.41 ns      0.62 ns        0.52 ns         5.8 fC       12.4 fC
-tt     0.62 ns      0.56 ns      0.70 ns        0.59 ns         4.8 fC       11.5 fC
-slow   1.00 ns      0.84 ns      0.82 ns        0.71 ns         1.3 fC       6.6 fC
-====== ============ ============ ============== =============== ============ ============
+The virtual-ground lead (``vg_lead_ns``) is the later of the two lines of a virtual-ground gate
+(IkE and IkEB, or GA and GAB) against the earlier of the two lines of the gate that must open
+after it (Ik and IkB, or DPA and DPAB), at half supply. It is the worst of K0, K1 and K2 leaving
+the loop in periods 4 to 6 and of both path dumps. ``vg_lead_edges_ns`` is a stricter form,
+printed without a row: the virtual-ground lines at 20% and 80% of the supply (gate fully off)
+against the other lines at 80% and 20% (gate starting to let go).
 
-The held charges miss the 1 fC row at every corner, and they do so with the extracted ``res1``
-only. With the schematic networks this generator held both below 0.001 fC, and the former
-generator with the extracted ``res1`` holds 4.9 fC on Ci1 at tt. The probes read the same
-figures under the extracted node names (``xr1.xnet_ap_t`` and the others).
+The held charges are the charge that reaches a held node through the channels of its off
+switches, integrated from the end of its sampling to just before its dump, P side minus N side:
+the top plates of path A and the virtual-ground plates of K0, across the schedule change at the
+start of period 5. The probes sit in ``res2``, which every configuration simulates as a
+schematic, so they keep their device names. On a 100 fF capacitor discharged from 0.9 to 0.47 V
+through a 4 um switch the same integral gave 44.8 fC against 42.6 fC from the capacitor's
+voltage, the difference being the switch's own junction and channel charge. The former figure,
+the voltage across the held capacitor, read 4.8 fC at tt on the extracted ``res1`` because the
+capacitor's floating bottom plate follows path B's bottom plates through the wiring, while the
+charge on the top-plate node, which the dump delivers, does not move.
+
+``signoff sim build/dev/sch.toml clkgen`` at each corner, where ``build/dev/sch.toml`` is
+``signoff/tatra.toml`` with ``res1`` from its schematic (no extracted wiring):
+
+====== ============ ============ =========== =============== ============ ============ ============
+Corner Dead p1-p2   Dead p2-p1   VG lead     VG lead, edges  p1e to TA    TA to SA     Held on Ci2
+====== ============ ============ =========== =============== ============ ============ ============
+fast   0.70 ns      0.46 ns      0.29 ns     0.18 ns         0.55 ns      0.46 ns      < 0.001 fC
+tt     0.92 ns      0.64 ns      0.34 ns     0.22 ns         0.61 ns      0.51 ns      < 0.001 fC
+slow   1.31 ns      0.90 ns      0.41 ns     0.29 ns         0.69 ns      0.58 ns      < 0.001 fC
+====== ============ ============ =========== =============== ============ ============ ============
+
+The lead of the integrate lines alone is 0.47, 0.58 and 0.69 ns (fast, tt, slow), so the
+top-plate lines set the row. The held charge on K0 is below 0.001 fC at every corner as well.
 
 Charge errors
 -------------

@@ -327,15 +327,18 @@ Output side of a feedback capacitor opened before its virtual-ground side
    the still-connected virtual ground. The coefficient fit gave a dump share of 1.013 and a
    carry of -1.7% in ``res1`` at slow (1.022 and -2.5% in ``res2``). The top-plate gates to the
    virtual ground opened together with the bottom-plate dump and DAC gates in the same way. The
-   virtual-ground gates now have lines of their own (IkE, GA, GB) that open two stages ahead,
-   and the ``clkgen`` bench reports the lead (``vg_lead_ns``).
+   virtual-ground gates now have lines of their own (IkE four stages ahead of Ik, GA and GB two
+   stages ahead of DPA and DPB), and the ``clkgen`` bench reports the lead (``vg_lead_ns``).
 
 First early lines led by 0.07 ns or less
    The first early lines were plain inverters after the early gate. IkEB, which drives the
    100 um PMOS of every virtual-ground gate (about 0.8 pF), rose 0.36 ns after IkE, and GBB was
    as slow, so the top-plate lead was -0.07 ns at tt. GAB and GBB are now NAND gates of
    ``p2_core``, P2 and the path select, one stage ahead of P2's predriver, and the IkEB drivers
-   are 1.5 times wider. The lead is 0.18 ns at fast and 0.22 ns at tt (schematic).
+   are 1.5 times wider. That gave 0.18 ns at fast at half supply, but from the end of one edge
+   to the start of the other only 0.05 ns at tt. Ik now takes P1 and falls four stages after
+   IkE, and GA and GB have 3 um pull-downs: 0.29, 0.34 and 0.41 ns at half supply and 0.18,
+   0.22 and 0.29 ns edge to edge (fast, tt, slow, schematic ``res1``).
 
 Held charge read from a floating bottom plate
    ``clk_held_charge`` read the voltage across a held Ci, whose bottom plate floats and follows

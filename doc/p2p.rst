@@ -40,7 +40,7 @@ GB, DPB and the DB bit.
 In p2 of period n, K(n mod 3) is empty and integrates between VG and VOUT (IkE on the
 virtual-ground side, Ik on the output side). It stays in the loop through the following p1, so
 the next stage and the comparator see a held output. At the end of that p1 the virtual-ground
-side opens first (IkE falls two stages before Ik), so the output gate's channel charge, which
+side opens first (IkE falls four stages before Ik), so the output gate's channel charge, which
 depends on the output level, cannot reach the virtual ground through the held capacitor.
 K((n+1) mod 3), which holds v[n-2], is dumped on Uk: its virtual-ground plate goes to the other
 side's virtual ground and its output plate is joined to the other side's output plate. The
