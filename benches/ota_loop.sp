@@ -1,6 +1,7 @@
 * ota_loop: differential and common-mode loop gain of both resonators as built, in each phase
 
 .include $ROOT/cells/ota.spice
+.include $ROOT/cells/ota1.spice
 
 .param vinj=1 iinj=0 pol=1
 
@@ -11,8 +12,8 @@
 * Inductors of 1 GH close the DC paths that the clocked switches provide in operation.
 .subckt res1_case VDD VSS VCM VREFP VREFN VBN VBNC VBPC VBP
 + P1 P1B P2 P2B P1E P1EB SA SAB SB SBB TA TAB TB TBB DPA DPAB DPB DPBB I0 I0B I1 I1B I2 I2B U0 U0B U1 U1B U2 U2B RS DA DAB DB DBB
-Xcore VDD VSS vgn vgp xp xn VBN VBNC VBPC VBP cmfb ota_core
-Xcmfb VDD VSS yp yn cmfb VCM VBN P1 P1B P2 P2B ota_cmfb
+Xcore VDD VSS vgn vgp xp xn VCM VBN VBNC VBPC VBP P1 P1B P2 P2B cmfb ota1_core
+Xcmfb VDD VSS yp yn cmfb VCM VBN P1 P1B P2 P2B ota1_cmfb
 Xnet VDD VSS inp inn vgp vgn yp yn VREFP VREFN VCM
 + P1E P1EB SA SAB SB SBB TA TAB TB TBB DPA DPAB DPB DPBB I0 I0B I1 I1B I2 I2B U0 U0B U1 U1B U2 U2B RS
 + DA DAB DB DBB p2p1

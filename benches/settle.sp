@@ -3,6 +3,7 @@
 .include $ROOT/cells/res1.spice
 .include $ROOT/cells/res2.spice
 .include $ROOT/cells/ota.spice
+.include $ROOT/cells/ota1.spice
 .include $ROOT/cells/p2p2.spice
 .include $ROOT/cells/bias.spice
 .include $ROOT/cells/clkgen.spice
