@@ -44,6 +44,8 @@ Ldcp yp vgp 1e9
 Ldcn yn vgn 1e9
 Bservo servo VSS v=v(VBN)+(v(yp)+v(yn))/2-v(VCM)
 Lservo servo cmfb 1e9
+Rpinp yp VCM {rpin}
+Rpinn yn VCM {rpin}
 .ends res1_case
 
 .subckt res2_case VDD VSS VCM VREFP VREFN VBN VBNC VBPC VBP
@@ -78,6 +80,8 @@ Ldcp yp vgp 1e9
 Ldcn yn vgn 1e9
 Bservo servo VSS v=v(VBN)+(v(yp)+v(yn))/2-v(VCM)
 Lservo servo cmfb 1e9
+Rpinp yp VCM {rpin}
+Rpinn yn VCM {rpin}
 .ends res2_case
 
 * Wiring of the drawn res1 on each virtual ground and output, all of each net's extracted
@@ -98,14 +102,27 @@ Xbias1 vdd 0 pd vbn1 vbnc1 vbpc1 vbp1 bias
 Xbias2 vdd 0 pd vbn2 vbnc2 vbpc2 vbp2 bias
 Vhi hi 0 {vdd}
 Vlo lo 0 0
-.nodeset v(vbn1)=0.75 v(vbn2)=0.75 v(vbnc1)=1.05 v(vbnc2)=1.05 v(vbp1)={vdd-0.8} v(vbp2)={vdd-0.8} v(vbpc1)={vdd-1.25} v(vbpc2)={vdd-1.25}
-* The operating point is marginal with so many nodes held only by capacitors and 1 GH, so every
-* loop node starts from its working level, and Newton gets more iterations before it steps gmin.
+* The operating point comes in two steps. First each resonator's outputs are pinned to VCM
+* through 1 ohm, so the core, the CMFB line and the bias lines settle with every loop held;
+* then the pins open and the loop's own solution starts from those levels. The node sets are
+* parameters, so the control block can hand the first step's levels to the second.
+.param rpin=1
+.param ns_vbn1=0.75 ns_vbn2=0.75 ns_vbnc1=1.05 ns_vbnc2=1.05 ns_vbp1={vdd-0.8} ns_vbp2={vdd-0.8}
+.param ns_vbpc1={vdd-1.25} ns_vbpc2={vdd-1.25} ns_r1int_vgp=0.9 ns_r1int_vgn=0.9 ns_r1int_xp=0.9 ns_r1int_xn=0.9
+.param ns_r1int_yp=0.9 ns_r1int_yn=0.9 ns_r1int_cmfb=0.75 ns_r1int_tail=0.3 ns_r1int_foldn={vdd-0.3} ns_r1int_foldp={vdd-0.3}
+.param ns_r1int_sinkn=0.3 ns_r1int_sinkp=0.3 ns_r1smp_vgp=0.9 ns_r1smp_vgn=0.9 ns_r1smp_xp=0.9 ns_r1smp_xn=0.9
+.param ns_r1smp_yp=0.9 ns_r1smp_yn=0.9 ns_r1smp_cmfb=0.75 ns_r1smp_tail=0.3 ns_r1smp_foldn={vdd-0.3} ns_r1smp_foldp={vdd-0.3}
+.param ns_r1smp_sinkn=0.3 ns_r1smp_sinkp=0.3 ns_r2int_vgp=0.9 ns_r2int_vgn=0.9 ns_r2int_xp=0.9 ns_r2int_xn=0.9
+.param ns_r2int_yp=0.9 ns_r2int_yn=0.9 ns_r2int_cmfb=0.75 ns_r2int_tail=0.3 ns_r2int_foldn={vdd-0.3} ns_r2int_foldp={vdd-0.3}
+.param ns_r2int_sinkn=0.3 ns_r2int_sinkp=0.3 ns_r2smp_vgp=0.9 ns_r2smp_vgn=0.9 ns_r2smp_xp=0.9 ns_r2smp_xn=0.9
+.param ns_r2smp_yp=0.9 ns_r2smp_yn=0.9 ns_r2smp_cmfb=0.75 ns_r2smp_tail=0.3 ns_r2smp_foldn={vdd-0.3} ns_r2smp_foldp={vdd-0.3}
+.param ns_r2smp_sinkn=0.3 ns_r2smp_sinkp=0.3
 .option itl1=400 itl6=400
-.nodeset v(xr1int.vgp)=0.9 v(xr1int.vgn)=0.9 v(xr1int.xp)=0.9 v(xr1int.xn)=0.9 v(xr1int.yp)=0.9 v(xr1int.yn)=0.9 v(xr1int.cmfb)=0.75
-.nodeset v(xr1smp.vgp)=0.9 v(xr1smp.vgn)=0.9 v(xr1smp.xp)=0.9 v(xr1smp.xn)=0.9 v(xr1smp.yp)=0.9 v(xr1smp.yn)=0.9 v(xr1smp.cmfb)=0.75
-.nodeset v(xr2int.vgp)=0.9 v(xr2int.vgn)=0.9 v(xr2int.xp)=0.9 v(xr2int.xn)=0.9 v(xr2int.yp)=0.9 v(xr2int.yn)=0.9 v(xr2int.cmfb)=0.75
-.nodeset v(xr2smp.vgp)=0.9 v(xr2smp.vgn)=0.9 v(xr2smp.xp)=0.9 v(xr2smp.xn)=0.9 v(xr2smp.yp)=0.9 v(xr2smp.yn)=0.9 v(xr2smp.cmfb)=0.75
+.nodeset v(vbn1)={ns_vbn1} v(vbn2)={ns_vbn2} v(vbnc1)={ns_vbnc1} v(vbnc2)={ns_vbnc2} v(vbp1)={ns_vbp1} v(vbp2)={ns_vbp2} v(vbpc1)={ns_vbpc1} v(vbpc2)={ns_vbpc2}
+.nodeset v(xr1int.vgp)={ns_r1int_vgp} v(xr1int.vgn)={ns_r1int_vgn} v(xr1int.xp)={ns_r1int_xp} v(xr1int.xn)={ns_r1int_xn} v(xr1int.yp)={ns_r1int_yp} v(xr1int.yn)={ns_r1int_yn} v(xr1int.cmfb)={ns_r1int_cmfb} v(xr1int.xcore.tail)={ns_r1int_tail} v(xr1int.xcore.foldn)={ns_r1int_foldn} v(xr1int.xcore.foldp)={ns_r1int_foldp} v(xr1int.xcore.sinkn)={ns_r1int_sinkn} v(xr1int.xcore.sinkp)={ns_r1int_sinkp}
+.nodeset v(xr1smp.vgp)={ns_r1smp_vgp} v(xr1smp.vgn)={ns_r1smp_vgn} v(xr1smp.xp)={ns_r1smp_xp} v(xr1smp.xn)={ns_r1smp_xn} v(xr1smp.yp)={ns_r1smp_yp} v(xr1smp.yn)={ns_r1smp_yn} v(xr1smp.cmfb)={ns_r1smp_cmfb} v(xr1smp.xcore.tail)={ns_r1smp_tail} v(xr1smp.xcore.foldn)={ns_r1smp_foldn} v(xr1smp.xcore.foldp)={ns_r1smp_foldp} v(xr1smp.xcore.sinkn)={ns_r1smp_sinkn} v(xr1smp.xcore.sinkp)={ns_r1smp_sinkp}
+.nodeset v(xr2int.vgp)={ns_r2int_vgp} v(xr2int.vgn)={ns_r2int_vgn} v(xr2int.xp)={ns_r2int_xp} v(xr2int.xn)={ns_r2int_xn} v(xr2int.yp)={ns_r2int_yp} v(xr2int.yn)={ns_r2int_yn} v(xr2int.cmfb)={ns_r2int_cmfb} v(xr2int.xcore.tail)={ns_r2int_tail} v(xr2int.xcore.foldn)={ns_r2int_foldn} v(xr2int.xcore.foldp)={ns_r2int_foldp} v(xr2int.xcore.sinkn)={ns_r2int_sinkn} v(xr2int.xcore.sinkp)={ns_r2int_sinkp}
+.nodeset v(xr2smp.vgp)={ns_r2smp_vgp} v(xr2smp.vgn)={ns_r2smp_vgn} v(xr2smp.xp)={ns_r2smp_xp} v(xr2smp.xn)={ns_r2smp_xn} v(xr2smp.yp)={ns_r2smp_yp} v(xr2smp.yn)={ns_r2smp_yn} v(xr2smp.cmfb)={ns_r2smp_cmfb} v(xr2smp.xcore.tail)={ns_r2smp_tail} v(xr2smp.xcore.foldn)={ns_r2smp_foldn} v(xr2smp.xcore.foldp)={ns_r2smp_foldp} v(xr2smp.xcore.sinkn)={ns_r2smp_sinkn} v(xr2smp.xcore.sinkp)={ns_r2smp_sinkp}
 
 * Integration phase, p2 of period 0: K0 integrates, K1 is dumped, path B is dumped.
 * Sampling phase, p1 of period 1: K0 holds the output, path B samples.
@@ -125,6 +142,25 @@ Xr2smp vdd 0 vcm vrefp vrefn vbn2 vbnc2 vbpc2 vbp2
 
 .control
 set cases = ( r1int r1smp r2int r2smp )
+
+* operating point with the outputs pinned, then its levels as the node sets of the open loop
+op
+foreach node vbn1 vbn2 vbnc1 vbnc2 vbp1 vbp2 vbpc1 vbpc2
+  let level = v($node)
+  alterparam ns_{$node} = $&level
+end
+foreach case $cases
+  foreach node vgp vgn xp xn yp yn cmfb
+    let level = v(x{$case}.{$node})
+    alterparam ns_{$case}_{$node} = $&level
+  end
+  foreach node tail foldn foldp sinkn sinkp
+    let level = v(x{$case}.xcore.{$node})
+    alterparam ns_{$case}_{$node} = $&level
+  end
+end
+alterparam rpin = 1e15
+setplot const
 let pm_dm = 360
 let pm_cm = 360
 
