@@ -28,15 +28,11 @@ XM8 OUTP VBNC sinkp VSSA sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=12 ad=8.7 as=11.6
 XM9 sinkn CMFB VSSA VSSA sky130_fd_pr__nfet_01v8 w=54 l=0.5 nf=15 ad=9.396 as=9.396 pd=70.02 ps=70.02 $ 300 uA, 15 fingers of the VBN unit so the CMFB line rests near VBN
 XM10 sinkp CMFB VSSA VSSA sky130_fd_pr__nfet_01v8 w=54 l=0.5 nf=15 ad=9.396 as=9.396 pd=70.02 ps=70.02 $ matches XM9
 
-* output compensation, always on
-XCop OUTP VSSA sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ integration-phase load kept small
-XCon OUTN VSSA sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ matches XCop
-
-* Sampling-phase load. The pair's gm is 1.5 times ota's for the integration phase, and this
-* load holds the crossover of the sampling phase, where the margin binds, where it was. It is
-* taken to VCM in P2, so each P1 starts it from the same charge.
-XCxp loadp VSSA sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ sampling phase only, sets its crossover
-XCxn loadn VSSA sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ matches XCxp
+* Output compensation, in the sampling phase only. The pair's gm is 1.5 times ota's for the
+* integration phase, and this load holds the crossover of the sampling phase, where the margin
+* binds, near where it was. It is taken to VCM in P2, so each P1 starts it from the same charge.
+XCxp loadp VSSA sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ sampling phase only, sets its crossover
+XCxn loadn VSSA sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ matches XCxp
 XMxpn OUTP p1n loadp VSSA sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ series resistance adds a zero above the sampling-phase crossover
 XMxpp OUTP p1p loadp VDDA sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ passes the upper swing at ss
 XMxnn OUTN p1n loadn VSSA sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ matches XMxpn
