@@ -37,7 +37,7 @@ XMxpn OUTP p1n loadp VSSA sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 a
 XMxpp OUTP p1p loadp VDDA sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ passes the upper swing at ss
 XMxnn OUTN p1n loadn VSSA sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ matches XMxpn
 XMxnp OUTN p1p loadn VDDA sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ matches XMxpp
-XMrpn VCM p2n loadp VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ VCM reset, 0.8 pF within the integration phase
+XMrpn VCM p2n loadp VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ VCM reset, 1 pF within the integration phase
 XMrpp VCM p2p loadp VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ VCM reset, on at ss where the NMOS is weak
 XMrnn VCM p2n loadn VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMrpn
 XMrnp VCM p2p loadn VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches XMrpp
