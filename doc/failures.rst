@@ -316,3 +316,78 @@ Slow corner's loop record refused as having no tone
    noise rises towards fs/2. The check now looks for the tone in the 4 to 6 MHz span only, where
    a tone placed in the wrong band still fails (``tests/test_spectrum.py``). The same record then
    gives -6.02 dBFS and 13.4 dB.
+
+First resonator's OTA
+---------------------
+
+The figures in this section are schematic runs of ``signoff sim`` at the named corner, with
+``res1`` from its schematic. "Wired" means the virtual grounds and outputs carry the 181 and
+178 fF that ``ota_loop`` reads from the extraction. "Fully wired" means every net of the first
+resonator's network also carries its extracted capacitance, lumped to ground (26 nets, 3.9 pF
+in all). These runs used development copies of ``settle`` that add the loads, because the drawn
+``res1`` still holds ``ota``.
+
+Extracted settling slower than the stability bench predicts
+   The extracted ``res1`` settled with tau = 3.0 ns at tt, a crossover of 53 MHz, while
+   ``ota_loop`` gives 65.4 MHz in the first resonator's integration phase. On the schematic the
+   two agree: ``settle`` without wire loads falls with tau = 2.36 ns (67 MHz) from 8 ns on. The
+   fully wired schematic with ``ota`` settles in 21.16 ns at tt against 20.9 ns extracted, and
+   the wired one in 19.86 ns. The difference is the wiring on the feedback and input capacitors'
+   plates (200 to 250 fF on each K plate), which ``ota_loop`` does not add, not a pole outside
+   the loop. Four times wider join gates and twice wider dump gates in a development copy of
+   ``p2p1`` moved the wired ``ota1`` at slow, -40 C only from 18.85 to 18.57 ns. The last few
+   millivolts still decay more slowly than the loop (0.55 a nanosecond at first, 0.68 at the
+   end at tt, 0.44 and 0.78 at fast); that slower term was not found.
+
+Sampling-phase margin with the larger pair alone
+   A 72 um pair on a 760 uA tail with 200 fF output capacitors raised the integration-phase
+   crossover from 65 to 104 MHz at tt, but the sampling phase crossed at 221 MHz with 66.9
+   degrees at tt and 53.1 at slow. ``ota1`` now switches about 1 pF a side onto each output in
+   the sampling phase only.
+
+Load switches on P1 delayed p2
+   With 40/0.15 and 100/0.35 um load switches on P1 and P1B, p2 rose 1.7 ns late in ``settle``
+   (384.3 against 382.6 ns). The clock generator drives P1 and P1B with 1.2 and 0.6 um NMOS
+   sized for the CMFB switches. The load switches now have drivers of their own in ``ota1``,
+   which load each phase line with one small gate.
+
+State grew by 1.3 to 2.9% a step with the load switches on P1
+   With the load switches opening on P1's fall, ``settle_step_error`` at tt read 1.28, 1.56 and
+   2.91% for 8, 16 and 40 um NMOS (wired, 27 C), against 0.75% without the load. The state was
+   already wrong at the end of the integration phase, and the error grew with the state. P1's
+   fall also takes the holding feedback capacitor off the output, and the switches' channel
+   charge reached it while its gates opened. A NOR latch set by P1 and cleared by P2 now holds
+   the load on the output until P2 rises, inside the integration phase, where a charge on the
+   output node settles out. ``settle_step_error`` then read 0.53% (16 um) and 0.43% (40 um).
+
+Stability bench lost its operating point with ``ota1``
+   ``ota_loop`` at slow and at ``ff_1v7_cold`` fell back to a transient operating point and
+   gave -999 degrees for every case, with the node sets and iteration limits of the bench. The
+   bench now finds the operating point in two steps: first with each resonator's outputs
+   pinned to VCM through 1 ohm, then with the pins open, from node sets that the control block
+   takes from the first step. The margins at tt came out the same as with the old bench.
+
+``ota_ac`` lost its operating point with both amplifiers in one deck
+   At slow, 1.7 V and -40 C the second level of the sweep did not converge once ``ota1`` joined
+   ``ota`` in the deck. Node sets on the outputs, inputs and bias lines fixed it, and ``ota``'s
+   figures moved by less than 0.01 dB (53.268 and 53.263 dB at the swing edge at slow, 85 C, 1.7 V).
+
+Settling aim of 17 ns missed at slow
+   The first resonator was to settle in at most 17 ns extracted at every corner and temperature
+   end, which on the schematic means about 15 ns with the wire loads. Attempts, each with
+   ``ota1``'s 72 um pair on a 760 uA tail:
+
+   1. 200 fF fixed output capacitors and a 0.8 pF sampling-phase load: 10.8 to 11.7 ns at fast,
+      14.2 to 14.8 ns at tt and 16.8 to 18.9 ns at slow (wired); fully wired 16.3 ns at tt and
+      19.5 and 18.5 ns at slow, -40 and 85 C.
+   2. The same OTA with four times wider join gates and twice wider dump gates in a development
+      copy of ``p2p1``: 18.6 ns at slow, -40 C (wired), against 18.9 ns.
+   3. No fixed output capacitors and a 1 pF sampling-phase load (the cell as committed): 10.0
+      to 10.9 ns at fast, 13.3 to 13.8 ns at tt and 15.6 to 17.7 ns at slow (wired); fully
+      wired 15.3 ns at tt and 18.6 ns at slow, -40 C.
+
+   The slow corner at -40 C binds. There the error falls by only 0.64 to 0.67 a nanosecond from
+   4 ns on (attempt 3), tau = 2.4 ns, against 1.4 ns for the 112 MHz integration-phase
+   crossover of ``ota_loop``. In attempt 1 the fast corner's last millivolts decayed at 0.78 a
+   nanosecond. The term that is slower than the loop was not found. ``settling`` stays in
+   ``signoff/pending`` until the redrawn ``res1`` is extracted.

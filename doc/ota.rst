@@ -2,29 +2,32 @@ OTA
 ===
 
 The ``ota`` cell is a folded cascode with an NMOS input pair and a switched-capacitor CMFB, on
-1.8 V devices. Both resonators use the same cell. It is written as two subcircuits, ``ota_core``
-(the amplifier) and ``ota_cmfb`` (the CMFB network), joined at the outputs and at the CMFB line.
-The split lets ``benches/ota_loop.sp`` break the common-mode loop. Sizes come from
-``sizing/ota.py`` and the gm/ID tables of ``sizing/gmid_tables.py``.
+1.8 V devices. The second resonator uses it, and the first resonator uses ``ota1``, the same
+amplifier with a larger pair and tail and part of its output load switched in for the sampling
+phase only (see "The first resonator's OTA" below). Each cell is written as two subcircuits,
+the amplifier (``ota_core``, ``ota1_core``) and the CMFB network (``ota_cmfb``, ``ota1_cmfb``),
+joined at the outputs and at the CMFB line. The split lets ``benches/ota_loop.sp`` break the
+common-mode loop. Sizes come from ``sizing/ota.py`` and ``sizing/ota1.py`` and the gm/ID tables
+of ``sizing/gmid_tables.py``.
 
 Ports
 -----
 
-======== =========================================================
-Port     Use
-======== =========================================================
-VDDA     analog supply
-VSSA     analog ground
-INP INN  inputs (virtual grounds)
-OUTP OUTN outputs, common mode VCM
-VCM      0.9 V common-mode reference
-VBN      NMOS bias line (tail, CMFB reference)
-VBNC     NMOS cascode line
-VBPC     PMOS cascode line
-VBP      PMOS bias line (top sources)
-P1 P1B   CMFB share phase and complement
-P2 P2B   CMFB refresh phase and complement
-======== =========================================================
+========== =========================================================
+Port       Use
+========== =========================================================
+VDDA       analog supply
+VSSA       analog ground
+INP INN    inputs (virtual grounds)
+OUTP OUTN  outputs, common mode VCM
+VCM        0.9 V common-mode reference
+VBN        NMOS bias line (tail, CMFB reference)
+VBNC       NMOS cascode line
+VBPC       PMOS cascode line
+VBP        PMOS bias line (top sources)
+P1 P1B     CMFB share phase and complement
+P2 P2B     CMFB refresh phase and complement
+========== =========================================================
 
 Design
 ------
@@ -67,6 +70,51 @@ tens of millivolts of VBN. Every NMOS in the cell, the sinks included, is off wh
 sit at VSSA, and every PMOS is off when VBP and VBPC sit at VDDA, so the cell draws no current
 in power-down.
 
+The first resonator's OTA
+-------------------------
+
+The first resonator settles in its integration phase, where the feedback factor is only about
+0.37: the integrating K works against the dumped K, Ci1 and the virtual ground's junctions and
+wiring. Its sampling phase, with a feedback factor near 0.8, is where the 60 degree margin binds.
+``ota1`` separates the two. Its pair and tail are 1.5 times those of ``ota`` at the same gm/ID,
+which raises the integration-phase crossover by the same factor, and a capacitor of about 1 pF a
+side joins each output in the sampling phase only, so that the sampling-phase crossover stays
+near where it was. ``ota1`` has no fixed output capacitors, because the switched load sets the
+sampling phase and the integration phase has margin to spare.
+
+================ ============= ==========================================================
+Device           W/L (um)      Role
+================ ============= ==========================================================
+XM0              136.8/0.5     tail, 38 fingers of the VBN unit (760 uA)
+XM1, XM2         72/0.5 lvt    input pair, gm/ID 13, 4.9 mS
+XM3, XM4         500/1         top sources, 50 fingers of the VBP unit (688 uA)
+XM5 to XM10      as in ota     cascodes and CMFB sinks (300 uA a branch)
+XCxp, XCxn       22x22 um MIM  sampling-phase load (about 1 pF), the only compensation
+XMxpn/XMxpp ...  16/0.15 lvt,  load switches, transmission gates
+                 40/0.35 lvt
+XMrpn/XMrpp ...  4/0.15 lvt,   load reset to VCM in P2
+                 10/0.35 lvt
+XMl*, XMb*, XMc* logic         NOR latch and drivers of the load switches
+XCcp ... XS10    as in ota     CMFB network (``ota1_cmfb``, a copy of ``ota_cmfb``)
+================ ============= ==========================================================
+
+The load is reset to VCM in P2, so each P1 starts it from the same charge. Its switches are
+driven by a NOR latch that is set by P1 and cleared by P2. The load therefore joins the output
+when P1 rises and leaves it when P2 rises, not when P1 falls. At the end of P1 the feedback
+capacitor that held the state leaves the output on the same edge, and the load switches'
+channel charge, if released there, ends up in the stored state. With the switches on P1
+directly, the state grew by 1.3 to 2.9% a step, depending on the switch size. Inside the
+integration phase a charge on the output node settles out and leaves the virtual ground's
+charge alone. The latch also loads P1 and P2 with one small gate each. The clock generator's
+P1 and P1B drivers are sized for the CMFB switches, and 0.3 pF of switch gates on them delayed
+p2 by 1.7 ns.
+
+The top sources and sinks keep the gm/ID of their bias units (about 9.4 and 12.2), because
+their current density is set by the bias cell. The larger pair alone lowers the folded
+cascode's thermal noise factor, 1 + (gm of the top source and sink) / (gm of the pair), from
+3.7 to 3.0 (``sizing/ota1.py``). Lowering the top sources' gm/ID further needs a VBP unit of
+higher current density in the bias cell and a matching replica for VBPC.
+
 Results
 -------
 
@@ -77,6 +125,31 @@ grounds and outputs). The README's results table names the runs.
 
 The gain misses the 60 dB aim at the swing edges when hot, and at the centre at tt and fast by
 up to 2 dB. ``doc/failures.rst`` records the three attempts.
+
+``ota1`` was judged on the schematic ``res1`` with estimated wire loads, because the drawn
+``res1`` still holds ``ota``. "Wired" below means 181 fF on each virtual ground and 178 fF on
+each output, as ``ota_loop`` reads them from the extraction. "Fully wired" adds every network
+net's extracted capacitance, lumped to ground. With ``ota`` the fully wired schematic settles in
+21.16 ns at tt, against 20.9 ns on the extracted ``res1``, so it is the closer estimate of the
+extracted figure. The runs are ``signoff sim`` of ``settle`` (development copies with these
+loads), ``ota_loop`` and ``ota_ac`` on the committed cell.
+
+=================================================== ============ ============ ============
+Figure                                              tt           slow         fast
+=================================================== ============ ============ ============
+Settling, wired, -40 to 85 C (ns)                   13.26-13.76  15.61-17.74  10.04-10.86
+Settling, fully wired (ns)                          15.34 (27 C) 18.60 (-40), 12.04 (85 C)
+                                                                 17.52 (85 C)
+End value against the ideal step, wired (%)         0.24-1.38    0.10-0.80    0.15-0.83
+Integration phase, crossover (MHz) and margin (deg) 115, 84.4    112, 87.1    135, 83.4
+Sampling phase, crossover (MHz) and margin (deg)    150, 75.7    144, 71.7    173, 76.3
+=================================================== ============ ============ ============
+
+With ``ota`` the integration phase crossed at 65.4 MHz and the sampling phase at 145 MHz with
+75.2 degrees at tt, 66.8 degrees at slow. The supply current of ``ota1`` at its operating point
+is 1.30 mA against 1.04 mA for ``ota`` (tt, 2.34 against 1.88 mW), which puts the macro near
+4.65 mW at tt by difference with the 4.18 mW of the last whole-loop run. That is an estimate;
+the whole loop was not rerun.
 
 Charge errors
 -------------
