@@ -43,11 +43,11 @@ Bservo1 servo1 0 v=v(vbn)+(v(op1)+v(on1))/2-v(vcm)
 Lservo1 servo1 xamp1.cmfb 1e9
 
 * The beta multiplier also has a zero-current solution, which a plain operating point can find.
-* The two amplifiers in one deck also need their outputs and bias lines started near their
-* levels, or Newton fails at slow, 1.7 V and -40 C.
+* With both amplifiers in the deck Newton also needs the bias lines and the inputs started near
+* their levels at slow, 1.7 V and -40 C. Node sets on the outputs sent the +0.6 V level at tt,
+* 1.7 V and 85 C to a wrong solution, so the outputs are left free.
 .nodeset v(vbn)=0.75 v(vbnc)=1.05 v(vbp)={vdd-0.8} v(vbpc)={vdd-1.25}
-.nodeset v(op)={0.9+vout/2} v(on)={0.9-vout/2} v(ip)=0.9 v(in)=0.9
-.nodeset v(op1)={0.9+vout/2} v(on1)={0.9-vout/2} v(ip1)=0.9 v(in1)=0.9
+.nodeset v(ip)=0.9 v(in)=0.9 v(ip1)=0.9 v(in1)=0.9
 
 .control
 let gains = vector(3)

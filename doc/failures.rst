@@ -369,8 +369,9 @@ Stability bench lost its operating point with ``ota1``
 
 ``ota_ac`` lost its operating point with both amplifiers in one deck
    At slow, 1.7 V and -40 C the second level of the sweep did not converge once ``ota1`` joined
-   ``ota`` in the deck. Node sets on the outputs, inputs and bias lines fixed it, and ``ota``'s
-   figures moved by less than 0.01 dB (53.268 and 53.263 dB at the swing edge at slow, 85 C, 1.7 V).
+   ``ota`` in the deck. Node sets on the bias lines and the inputs fixed it. Node sets on the
+   outputs as well sent the +0.6 V level at tt, 1.7 V and 85 C to a wrong solution (-53 dB for
+   ``ota``), so the outputs are left free. ``ota``'s figures at the other levels did not move.
 
 Settling aim of 17 ns missed at slow
    The first resonator was to settle in at most 17 ns extracted at every corner and temperature

@@ -151,6 +151,12 @@ is 1.30 mA against 1.04 mA for ``ota`` (tt, 2.34 against 1.88 mW), which puts th
 4.65 mW at tt by difference with the 4.18 mW of the last whole-loop run. That is an estimate;
 the whole loop was not rerun.
 
+``ota_ac`` gives ``ota1`` 58.9 to 62.8 dB at the centre (under 60 dB in 3 of the 12 cases, all
+at fast) and 46.4 to 61.2 dB at the swing edges (under 60 dB in 9 of 12), about 1 dB more than
+``ota`` in each case. As for ``ota``, the edges are worst at 1.7 V and 85 C, where the headroom
+of the PMOS cascode and top source runs out (46.4 dB at fast); the larger pair does not change
+that.
+
 Charge errors
 -------------
 
