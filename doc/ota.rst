@@ -145,7 +145,10 @@ Integration phase, crossover (MHz) and margin (deg) 115, 84.4    112, 87.1    13
 Sampling phase, crossover (MHz) and margin (deg)    150, 75.7    144, 71.7    173, 76.3
 =================================================== ============ ============ ============
 
-With ``ota`` the integration phase crossed at 65.4 MHz and the sampling phase at 145 MHz with
+The end value error is largest at tt and -40 C in both cells: the same wired schematic with
+``ota`` gives 1.20% there (and 20.37 ns). It is about the same with either amplifier, so
+it belongs to the network (its dump and carry terms, "Dump above one and carry of the other
+path's state" in the design failures). With ``ota`` the integration phase crossed at 65.4 MHz and the sampling phase at 145 MHz with
 75.2 degrees at tt, 66.8 degrees at slow. The supply current of ``ota1`` at its operating point
 is 1.30 mA against 1.04 mA for ``ota`` (tt, 2.34 against 1.88 mW), which puts the macro near
 4.65 mW at tt by difference with the 4.18 mW of the last whole-loop run. That is an estimate;
