@@ -1,4 +1,4 @@
-* ota1: the first resonator's folded cascode, with output load switched in during P1
+* ota1: the first resonator's folded cascode, with an output load switched in for the sampling phase
 
 .subckt ota1 VDDA VSSA INP INN OUTP OUTN VCM VBN VBNC VBPC VBP P1 P1B P2 P2B
 Xcore VDDA VSSA INP INN OUTP OUTN VCM VBN VBNC VBPC VBP P1 P1B P2 P2B cmfb ota1_core
