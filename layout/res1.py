@@ -10,7 +10,7 @@ import gdstk
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from devices import GAP, MET3, Wiring, label, mosfet, p_type, snap, with_taps  # noqa: E402
 from mim_array import mim_array  # noqa: E402
-from ota import ota  # noqa: E402
+from ota import ota1  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 GDS = os.path.join(ROOT, "build", "gds", "res1.gds")
@@ -132,7 +132,7 @@ def build():
     y = wiring.stack([(units, index == len(rows) - 1) for index, units in enumerate(rows)], centre, -3.0)
 
     # OTA under the switches, its inputs facing the virtual-ground row
-    amplifier, ota_pins, middle = ota(lib)
+    amplifier, ota_pins, middle = ota1(lib)
     origin = (snap(centre - middle), snap(y - 3.0))
     top.add(gdstk.Reference(amplifier, origin))
     names = {"INP": "VGN", "INN": "VGP", "OUTP": "VOUTP", "OUTN": "VOUTN"}
