@@ -233,9 +233,11 @@ def twin(net):
 
 
 class Wiring:
-    def __init__(self, cell):
+    def __init__(self, cell, shielded=None):
         self.cell = cell
+        self.shielded = shielded  # two net patterns that a channel keeps apart with a VSSA track
         self.tracks = {}  # net -> [(y, x0, x1)]
+        self.guards = []  # (y of a VSSA track between shielded nets, ys of its channel's tracks)
         self.pins = {}  # net -> [(layer, x0, y0, x1, y1, below)]
         self.columns = {}  # net -> x of the trunk's centre
         self.spans = {}  # net -> (y0, y1) of the trunk
@@ -282,7 +284,8 @@ class Wiring:
         """
         for units, flip in rows:
             height = max(info[2] for info, _ in units)
-            sd_room = len({nets[role] for info, nets in units for _, role in info[1]}) * TRACK_PITCH + 1.0
+            sd_nets = sorted({nets[role] for info, nets in units for _, role in info[1]}, key=twin)
+            sd_room = len(self.guarded(sd_nets)) * TRACK_PITCH + 1.0
             gate_room = len({nets["g"] for _, nets in units if "g" in nets}) * TRACK_PITCH + 1.4
             length = sum(info[3] for info, _ in units) + GAP * (len(units) - 1)
             if flip:
@@ -295,9 +298,23 @@ class Wiring:
             y -= 1.0
         return y
 
+    def needs_guard(self, nets):
+        """True where nets hold both of the shielded groups."""
+        return bool(self.shielded) and all(any(re.match(pattern, net) for net in nets)
+                                           for pattern in self.shielded)
+
+    def guarded(self, order):
+        """The channel's nets in track order, VSSA moved in front of the second shielded group."""
+        if not self.needs_guard(order):
+            return order
+        second = next(net for net in order if re.match(self.shielded[1], net))
+        order = [net for net in order if net != "VSSA"]
+        order.insert(order.index(second), "VSSA")
+        return order
+
     def channel(self, strips, y_from, y_first, sign):
         """met1 strips from y_from to one met2 track per net, the first track's edge on y_first."""
-        order = sorted(set(net for net, _ in strips), key=twin)
+        order = self.guarded(sorted(set(net for net, _ in strips), key=twin))
         level = {net: y_first + sign * (TRACK / 2 + k * TRACK_PITCH) for k, net in enumerate(order)}
         for net, x in strips:
             yt = level[net]
@@ -305,8 +322,10 @@ class Wiring:
             rect(self.cell, MET1, x - 0.03, yt - 0.16, x + STRIP + 0.03, yt + 0.16)
             rect(self.cell, VIA1, x + STRIP / 2 - 0.075, yt - 0.075, x + STRIP / 2 + 0.075, yt + 0.075)
         for net in order:
-            xs = [x for n, x in strips if n == net]
+            xs = [x for n, x in strips if n == net] or [x for _, x in strips]
             self.tracks.setdefault(net, []).append((level[net], min(xs) - 0.1, max(xs) + STRIP + 0.1))
+        if self.needs_guard(order):
+            self.guards.append((level["VSSA"], [level[net] for net in order]))
 
     def pin(self, net, layer, x0, y0, x1, y1, below=False):
         """A box that the trunk of net must reach: by a met4 jog at its middle, where the
@@ -348,13 +367,16 @@ class Wiring:
             fixed[net] = snap(x)
             taken.append((fixed[net], spans[net], width[net]))
 
+        reach_x = {}  # y of a track -> its x0, x1 as drawn out to its trunk
         for net, x in fixed.items():
             if net not in spans:
                 continue
             half = width[net] / 2
             rect(self.cell, MET3, x - half, spans[net][0], x + half, spans[net][1])
             for y, x0, x1 in self.tracks.get(net, []):
-                rect(self.cell, MET2, min(x0, x - 0.3), y - TRACK / 2, max(x1, x + 0.3), y + TRACK / 2)
+                x0, x1 = min(x0, x - 0.3), max(x1, x + 0.3)
+                reach_x[round(y, 3)] = (x0, x1)
+                rect(self.cell, MET2, x0, y - TRACK / 2, x1, y + TRACK / 2)
                 via(self.cell, MET2, MET3, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
             for layer, x0, y0, x1, y1, below in self.pins.get(net, []):
                 yc = (y0 + y1) / 2
@@ -366,6 +388,12 @@ class Wiring:
                     rect(self.cell, MET4, min(x, x0) - 0.2, yc - 0.3, max(x, x1) + 0.2, yc + 0.3)
                     if layer == MET3:
                         via(self.cell, MET3, MET4, x0, yc - 0.3, x1, yc + 0.3)
+
+        # Each guard runs as far as any track of its channel, out to the trunks at the edges.
+        for y, levels in self.guards:
+            ends = [reach_x[round(level, 3)] for level in levels if round(level, 3) in reach_x]
+            rect(self.cell, MET2, min(x0 for x0, _ in ends), y - TRACK / 2, max(x1 for _, x1 in ends), y + TRACK / 2)
+
         self.columns, self.spans, self.widths = fixed, spans, width
         return fixed
 

@@ -40,6 +40,7 @@ BUS_WIDTH = 0.8
 BUS_PITCH = 1.4
 BUS_GAP = 0.6  # strap to first bus
 PIN_LENGTH = 2.0
+SHIELD = "VSSA"  # bus between path A's and path B's plates
 
 
 def snap(value):
@@ -109,6 +110,10 @@ SIDE_UP = ["K0", "K1", "K2", "A", "K0", "K2", "K1"]
 # Bottom-plate stubs of the P columns, towards the channel they share in pairs
 SIDE_BOTTOM = ["right", "left", "right", "left"]
 
+# The input row sends path A's bottom plates to the channels at the ends of its half and path
+# B's to the one between its two units, so that no column channel holds both paths' tracks.
+INPUT_BOTTOM = ["left", "right", "left", "left"]
+
 NETS = {}
 for side, edge in (("p", "left"), ("n", "right")):
     NETS["A" + side] = ("a%s_t" % side, "a%s_b" % side, edge)
@@ -124,9 +129,18 @@ def full_plan():
         right = [name + "n" for name in reversed(row)]
         grid.append(left + right)
         top.append(["up" if name[:-1] == up else "down" for name in left + right])
-        mirrored = ["left" if way == "right" else "right" for way in reversed(SIDE_BOTTOM)]
-        bottom.append(SIDE_BOTTOM + mirrored)
+        ways = INPUT_BOTTOM if "A" in row else SIDE_BOTTOM
+        mirrored = ["left" if way == "right" else "right" for way in reversed(ways)]
+        bottom.append(ways + mirrored)
     return grid, top, bottom
+
+
+def shielded(names, path_a, path_b):
+    """names with a shield before path B's first plate, where path A's plates are there too."""
+    if not (path_a & set(names) and path_b & set(names)):
+        return names
+    first = min(names.index(net) for net in path_b & set(names))
+    return names[:first] + [SHIELD] + names[first:]
 
 
 def draw_array(lib, name, grid, top, bottom, nets):
@@ -135,6 +149,9 @@ def draw_array(lib, name, grid, top, bottom, nets):
     Top plates reach met4 tracks in the row channels and end on met3 buses outside the ring,
     on their half's edge. Bottom plates reach met2 tracks in the column channels and end on
     met3 buses under the array. Every net leaves on a met4 pin at the bottom edge.
+
+    A grounded bus runs between path A's and path B's plate buses on either edge. Returns the
+    cell, the pins by net, and the met4 pins of these shields.
     """
     cell = lib.new_cell(name)
     rows, cols = len(grid), len(grid[0])
@@ -203,14 +220,22 @@ def draw_array(lib, name, grid, top, bottom, nets):
         top_net, _, edge = nets[key]
         if top_net not in top_nets[edge]:
             top_nets[edge].append(top_net)
-    bus_x = {}
+    path_a = {plate for key, (top_net, bottom_net, _) in nets.items() if key.startswith("A")
+              for plate in (top_net, bottom_net)}
+    path_b = {plate for key, (top_net, bottom_net, _) in nets.items() if key.startswith("B")
+              for plate in (top_net, bottom_net)}
+    bus_x, shield_x = {}, {}
     for edge, names in top_nets.items():
-        for index, net in enumerate(names):
+        for index, net in enumerate(shielded(names, path_a, path_b)):
             offset = STRAP + BUS_GAP + index * BUS_PITCH
             if edge == "left":
-                bus_x[net] = (left_edge - offset - BUS_WIDTH, left_edge - offset)
+                box = (left_edge - offset - BUS_WIDTH, left_edge - offset)
             else:
-                bus_x[net] = (right_edge + offset, right_edge + offset + BUS_WIDTH)
+                box = (right_edge + offset, right_edge + offset + BUS_WIDTH)
+            if net == SHIELD:
+                shield_x[edge] = box
+            else:
+                bus_x[net] = box
 
     for (channel, edge, net), units in top_users.items():
         y0 = row_tracks[(channel, edge, net)]
@@ -274,16 +299,18 @@ def draw_array(lib, name, grid, top, bottom, nets):
             bottom_nets[edge].append(bottom_net)
     bus_y = {}
     for edge, names in bottom_nets.items():
+        bottom_nets[edge] = names = shielded(names, path_a, path_b)
         for index, net in enumerate(names):
             top_y = bottom_edge - STRAP - BUS_GAP - index * BUS_PITCH
-            bus_y[net] = (top_y - BUS_WIDTH, top_y)
+            bus_y[(edge, net) if net == SHIELD else net] = (top_y - BUS_WIDTH, top_y)
     slots = max(len(names) for names in bottom_nets.values())
     pin_y0 = bottom_edge - STRAP - BUS_GAP - (slots - 1) * BUS_PITCH - BUS_WIDTH - 1.0 - PIN_LENGTH
     pin_y1 = pin_y0 + PIN_LENGTH
 
-    pins = {}
+    pins, shields = {}, []
     both_sides = all(bottom_nets.values())
     centre = (left_edge + right_edge) / 2
+    ground = centre if both_sides else right_edge + STRAP / 2
     for edge, names in bottom_nets.items():
         if not names:
             continue
@@ -292,6 +319,11 @@ def draw_array(lib, name, grid, top, bottom, nets):
         middle = sum(half) / len(half)
         for index, net in enumerate(names):
             pin_x = middle + (index - (len(names) - 1) / 2) * 2.4
+            if net == SHIELD:
+                shields.append(bottom_shield(cell, bus_y[(edge, net)], pin_x, pin_y0, ground,
+                                             [xc for (_, track_net), xc in track_x.items()
+                                              if track_net in names]))
+                continue
             spans = [pin_x - 0.5, pin_x + 0.5]
             for (channel, track_net), xc in track_x.items():
                 if track_net != net:
@@ -317,8 +349,10 @@ def draw_array(lib, name, grid, top, bottom, nets):
         via_stack(cell, bx0, pin_y0, bx1, pin_y1, MET3, MET4)
         pins[net] = [MET4 + (snap(bx0), snap(pin_y0), snap(bx1), snap(pin_y1))]
 
+    for edge, (bx0, bx1) in shield_x.items():
+        shields.append(top_shield(cell, bx0, bx1, pin_y0, top_edge, left_edge if edge == "left" else right_edge))
+
     # ground from the ring, in the middle, or under the right strap when one side is used
-    ground = centre if both_sides else right_edge + STRAP / 2
     rect(cell, MET3, ground - 1.0, pin_y0, ground + 1.0, bottom_edge - STRAP)
     via_stack(cell, ground - 1.0, pin_y0, ground + 1.0, pin_y1, MET3, MET4)
     pins["VSSA"] = [MET4 + (snap(ground - 1.0), snap(pin_y0), snap(ground + 1.0), snap(pin_y1))]
@@ -327,7 +361,26 @@ def draw_array(lib, name, grid, top, bottom, nets):
         _, _, x0, y0, x1, y1 = shapes[0]
         cell.add(gdstk.Label(net, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)),
                              layer=MET4_LABEL[0], texttype=MET4_LABEL[1]))
-    return cell, pins
+    return cell, pins, shields
+
+
+def top_shield(cell, bx0, bx1, pin_y0, top_edge, ring_edge):
+    """Shield between the top-plate buses of one edge, from the pin row up to the ring's top
+    strap, which grows out to meet it. Returns its met4 pin."""
+    rect(cell, MET3, bx0, pin_y0, bx1, top_edge + STRAP)
+    rect(cell, MET3, min(bx0, ring_edge), top_edge, max(bx1, ring_edge), top_edge + STRAP)
+    via_stack(cell, bx0, pin_y0, bx1, pin_y0 + PIN_LENGTH, MET3, MET4)
+    return MET4 + (snap(bx0), snap(pin_y0), snap(bx1), snap(pin_y0 + PIN_LENGTH))
+
+
+def bottom_shield(cell, bus, pin_x, pin_y0, ground, tracks):
+    """Shield between the bottom-plate buses of one half, from its outermost column track to
+    the ground column. Returns its met4 pin."""
+    by0, by1 = bus
+    rect(cell, MET3, min(tracks + [ground]) - 0.2, by0, max(tracks + [ground]) + 0.2, by1)
+    via_stack(cell, pin_x - 0.5, by0, pin_x + 0.5, by1, MET3, MET4)
+    rect(cell, MET4, pin_x - 0.5, pin_y0, pin_x + 0.5, by1)
+    return MET4 + (snap(pin_x - 0.5), snap(pin_y0), snap(pin_x + 0.5), snap(pin_y0 + PIN_LENGTH))
 
 
 def array_map(grid):
@@ -357,7 +410,7 @@ def main():
     out = sys.argv[1] if len(sys.argv) > 1 else "/tmp/mim"
     os.makedirs(out, exist_ok=True)
     lib = gdstk.Library()
-    cell, pins = mim_array(lib)
+    cell, pins, _ = mim_array(lib)
     lib.write_gds(os.path.join(out, "mim_array.gds"))
     test_lib = gdstk.Library()
     mim_test(test_lib)

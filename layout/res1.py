@@ -2,13 +2,14 @@
 """Layout of res1: the OTA, the pseudo-2-path switches of p2p1 and its MIM array."""
 
 import os
+import re
 import subprocess
 import sys
 
 import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from devices import GAP, MET3, Wiring, label, mosfet, p_type, snap, with_taps  # noqa: E402
+from devices import GAP, MET3, MET4, TRUNK, Wiring, label, mosfet, p_type, rect, snap, via, with_taps  # noqa: E402
 from mim_array import mim_array  # noqa: E402
 from ota import ota1  # noqa: E402
 
@@ -23,6 +24,9 @@ PORTS = ("VDDA VSSA VINP VINN VOUTP VOUTN VREFP VREFN VCM VBN VBNC VBPC VBP P1 P
 
 NL, PL, NS, PS = "nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_01v8", "pfet_01v8"
 FINGER = 10.0  # target finger width
+
+# Path A's and path B's plates and dump nodes, which every channel keeps apart with a VSSA track
+PATHS = (r"^a[pn]_", r"^b[pn]_")
 
 
 def fingers(width):
@@ -112,19 +116,30 @@ def network(lib):
     return rows
 
 
+def shield_strips(top, shields, y_end):
+    """met3 strips on VSSA from the array's shield pins down to y_end, between the trunks of
+    path A's and path B's plates."""
+    for x0, y0, x1, _ in shields:
+        xc = (x0 + x1) / 2
+        rect(top, MET4, x0, y0 - 2.0, x1, y0)
+        via(top, MET3, MET4, xc - TRUNK / 2, y0 - 2.0, xc + TRUNK / 2, y0 - 1.2)
+        rect(top, MET3, xc - TRUNK / 2, y_end, xc + TRUNK / 2, y0 - 1.2)
+
+
 def build():
     lib = gdstk.Library()
     top = lib.new_cell("res1")
-    wiring = Wiring(top)
+    wiring = Wiring(top, shielded=PATHS)
 
     # MIM array on top, its pins on its lower edge at y = 0
-    array, pins = mim_array(lib)
+    array, pins, shields = mim_array(lib)
     (ax0, ay0), (ax1, ay1) = array.bounding_box()
     low = min(shape[3] for shapes in pins.values() for shape in shapes)
     top.add(gdstk.Reference(array, (-ax0, -low)))
     for net, shapes in pins.items():
         for layer, datatype, x0, y0, x1, y1 in shapes:
             wiring.pin(net, (layer, datatype), x0 - ax0, y0 - low, x1 - ax0, y1 - low, below=True)
+    shields = [(x0 - ax0, y0 - low, x1 - ax0, y1 - low) for _, _, x0, y0, x1, y1 in shields]
     centre = (ax1 - ax0) / 2
 
     # switch rows, the last one flipped
@@ -139,7 +154,10 @@ def build():
     for net, (layer, x0, y0, x1, y1) in ota_pins.items():
         wiring.pin(names.get(net, net), layer, x0 + origin[0], y0 + origin[1], x1 + origin[0], y1 + origin[1])
 
-    wiring.trunks(fixed={net: (shapes[0][1] + shapes[0][3]) / 2 for net, shapes in wiring.pins.items()})
+    wiring.trunks(fixed={net: (shapes[0][1] + shapes[0][3]) / 2 for net, shapes in wiring.pins.items()},
+                  keep_out=[((x0 + x1) / 2 - TRUNK / 2, (x0 + x1) / 2 + TRUNK / 2) for x0, _, x1, _ in shields])
+    plates = [net for net in wiring.spans if any(re.match(pattern, net) for pattern in PATHS)]
+    shield_strips(top, shields, min(wiring.spans[net][0] for net in plates))
     for net in PORTS:
         label(top, MET3, net, wiring.columns[net], wiring.spans[net][1] - 0.2)
     return lib, top
