@@ -422,3 +422,18 @@ Settling aim of 17 ns missed at slow
    crossover of ``ota_loop``. In attempt 1 the fast corner's last millivolts decayed at 0.78 a
    nanosecond. The term that is slower than the loop was not found. ``settling`` stays in
    ``signoff/pending`` until the redrawn ``res1`` is extracted.
+
+First resonator's layout
+------------------------
+
+Path B's bottom plates coupled 14 to 15 fF into path A's
+   The extraction of ``res1`` (``make layout``) gave 14.16 and 15.12 fF between the two paths'
+   bottom plates and 20.48 and 19.58 fF between their top plates, P and N side. In the input
+   row path A's and path B's units sent their bottom plates into the channel they shared, so
+   two met2 tracks ran 0.38 um apart from the input row down to the buses, and outside the
+   ring the two paths' top-plate buses and the trunks under them were neighbours over the
+   whole height of the array and the switch rows. The input row's bottom plates now go to
+   channels of their own, and a VSSA bus, strip or track lies between the paths' buses, trunks
+   and switch-row tracks. The figures are now 0.84 and 1.16 fF (bottom plates) and 4.64 and
+   3.80 fF (top plates), most of the rest on the row track that passes the other path's units
+   in the array.
