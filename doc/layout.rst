@@ -137,8 +137,8 @@ coupling, read by
 
 Settling on the extracted netlist, from ``signoff sim signoff/res1.toml settle --corner tt
 --out build/dev/settle_tt`` and ``signoff sim signoff/res1.toml settle --corner slow --at
-temp=-40 --out build/dev/settle_slow`` (development runs, not a sign-off; the fast corner and
-slow at 27 and 85 C were not run):
+temp=-40 --out build/dev/settle_slow``. These are development runs, not a sign-off, and the
+fast corner and the slow corner at 27 and 85 C were not run.
 
 =============== ================== =====================
 Corner          Settling (ns)      Step error (%)
@@ -155,12 +155,19 @@ What the checks do not cover
 LVS compares the total width and length of merged parallel devices, not junction areas. The
 finger counts and junction areas in ``cells/p2p1.spice`` match the drawing. In
 ``cells/ota1.spice`` the tail, the input pair and the top sources carry the areas of one
-unbroken device, and the drawn units have more (XM1 and XM2: 10.44 and 12.18 um2 written,
-13.92 and 13.92 drawn; XM3 and XM4: 72.5 and 75.4 written, 72.5 and 87.0 drawn; XM0: 19.84 and
-20.88 written, 20.88 and 20.88 drawn). The extracted netlist has the drawn areas. Antennas are
-not checked, and every switch gate hangs on long met2 and met3 clock tracks without diodes.
-Extraction is capacitance only, so poly gate resistance of the 10 um fingers is not simulated.
-The 15 um tap distance for latch-up is checked by Magic's rules only.
+unbroken device, and the drawn units have more. The extracted netlist has the drawn areas.
+
+=============== ======================= =======================
+Device          Written ad / as (um2)   Drawn ad / as (um2)
+=============== ======================= =======================
+XM0             19.84 / 20.88           20.88 / 20.88
+XM1, XM2        10.44 / 12.18           13.92 / 13.92
+XM3, XM4        72.5 / 75.4             72.5 / 87.0
+=============== ======================= =======================
+
+Antennas are not checked, and every switch gate hangs on long met2 and met3 clock tracks
+without diodes. Extraction is capacitance only, so poly gate resistance of the 10 um fingers is
+not simulated. The 15 um tap distance for latch-up is checked by Magic's rules only.
 
 A planted slip in the array map (one of path B's units wired to path A,
 ``tests/faults/array_unit_on_path_a.patch``) must fail LVS in ``signoff run signoff/res1.toml``.

@@ -150,8 +150,8 @@ def draw_array(lib, name, grid, top, bottom, nets):
     on their half's edge. Bottom plates reach met2 tracks in the column channels and end on
     met3 buses under the array. Every net leaves on a met4 pin at the bottom edge.
 
-    A grounded bus runs between path A's and path B's plate buses on either edge. Returns the
-    cell, the pins by net, and the met4 pins of these shields.
+    A grounded bus runs between path A's and path B's plate buses, beside the ring and under it.
+    Returns the cell, the pins by net, and the met4 pins of these shields.
     """
     cell = lib.new_cell(name)
     rows, cols = len(grid), len(grid[0])
