@@ -88,7 +88,7 @@ class FitError(ValueError):
     pass
 
 
-def read_wave(path):
+def read_wave(path, columns=COLUMNS):
     """The deck's wrdata file as a dict of columns; a missing column or a garbled line raises."""
     path = pathlib.Path(path)
     try:
@@ -98,13 +98,13 @@ def read_wave(path):
     if not lines:
         raise FitError(f"{path}: empty")
     names = lines[0].split()
-    if tuple(names) != COLUMNS:
-        raise FitError(f"{path}: columns {names}, expected {list(COLUMNS)}")
+    if tuple(names) != tuple(columns):
+        raise FitError(f"{path}: columns {names}, expected {list(columns)}")
     rows = []
     for number, line in enumerate(lines[1:], 2):
         fields = line.split()
-        if len(fields) != len(COLUMNS):
-            raise FitError(f"{path}:{number}: {len(fields)} fields, expected {len(COLUMNS)}")
+        if len(fields) != len(columns):
+            raise FitError(f"{path}:{number}: {len(fields)} fields, expected {len(columns)}")
         try:
             rows.append([float(field) for field in fields])
         except ValueError as error:
@@ -114,7 +114,7 @@ def read_wave(path):
         raise FitError(f"{path}: too few points or a value that is not finite")
     if np.any(np.diff(data[:, 0]) <= 0):
         raise FitError(f"{path}: time does not increase")
-    return {name: data[:, index] for index, name in enumerate(COLUMNS)}
+    return {name: data[:, index] for index, name in enumerate(columns)}
 
 
 def crossings(time, signal, rising):
@@ -215,7 +215,7 @@ def settle_share(final, early, state):
 def fit(wrdata_path, pattern=PATTERN):
     """Model coefficients of both resonators from the deck's waveform file.
 
-    The state v[n] is the output at the fall of p1e in period n + 1, in model signs. A poor fit
+    States are taken in period n + 1 and in model signs. A poor fit
     does not raise: its rms residual is printed, so that a faulty circuit still yields figures."""
     wave = read_wave(wrdata_path)
     time = wave["time"]
@@ -229,15 +229,18 @@ def fit(wrdata_path, pattern=PATTERN):
     strobe = edge_per_period(time, wave["strb"], True, pattern, range(1, count + 1), "strb rising")
     check_stimulus(wave, pattern, p1e_fall)
 
-    v1 = V1_SIGN * np.interp(p1e_fall[1:], time, wave["v1"])
+    # The first stage's state is its settled output at the fall of p1, and the model's r1_settle
+    # gives what res2 samples at the fall of p1e. The second stage's state is taken where res2
+    # holds it, at the fall of p1e, and r2_settle gives what the comparator strobes.
+    v1 = V1_SIGN * np.interp(p1_fall, time, wave["v1"])
+    v1_sampled = V1_SIGN * np.interp(p1e_fall[1:], time, wave["v1"])
     v2 = V2_SIGN * np.interp(p1e_fall[1:], time, wave["v2"])
-    v1_end = V1_SIGN * np.interp(p1_fall, time, wave["v1"])
     v2_strobe = V2_SIGN * np.interp(strobe, time, wave["v2"])
 
     # stage inputs by the period of their dump
     d = np.asarray(pattern["d"], dtype=float)
     x_dumped = np.concatenate(([0.0], pattern["x"]))
-    v1_dumped = np.concatenate(([0.0, 0.0], v1[:-2]))
+    v1_dumped = np.concatenate(([0.0, 0.0], v1_sampled[:-2]))
 
     result = {}
     for name, state, drive in (("r1", v1, x_dumped), ("r2", v2, v1_dumped)):
@@ -250,7 +253,7 @@ def fit(wrdata_path, pattern=PATTERN):
               f"carry of the other path's state {carry * 100:+.2f}%")
         if drift > CM_DRIFT_WARN_V:
             print(f"resonator fit: {name} output common mode moves {drift * 1e3:.0f} mV during the record")
-    result["r1_settle"] = settle_share(v1_end, v1, v1)
+    result["r1_settle"] = settle_share(v1, v1_sampled, v1)
     result["r2_settle"] = settle_share(v2, v2_strobe, v2)
     return result
 

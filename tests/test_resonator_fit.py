@@ -37,9 +37,10 @@ def model_states(coef, carry):
     v1 = np.zeros(count)
     v2 = np.zeros(count)
     back = lambda values, n: values[n] if n >= 0 else 0.0
+    sampled = lambda n: back(v1, n) - coef["r1_settle"] * (back(v1, n) - back(v1, n - 1))
     for n in range(count):
         path = "a" if n % 2 else "b"
-        for name, state, drive in (("r1", v1, x[n]), ("r2", v2, back(v1, n - 2))):
+        for name, state, drive in (("r1", v1, x[n]), ("r2", v2, sampled(n - 2))):
             state[n] = (-coef[f"{name}_dump"] * back(state, n - 2) - coef[f"{name}_in_{path}"] * drive
                         + coef[f"{name}_dac_{path}"] * VREF_V * d[n] + coef[f"{name}_off_{path}"]
                         + carry[name] * back(state, n - 1))
@@ -80,7 +81,7 @@ def write_wave(path, coef=KNOWN, carry=CARRY, circuit_v1_sign=-1, drop=(), garbl
     v1, v2 = model_states(coef, carry)
     previous1 = np.concatenate(([0.0], v1[:-1]))
     previous2 = np.concatenate(([0.0], v2[:-1]))
-    v1_late = v1 + coef["r1_settle"] * (v1 - previous1)
+    v1_sampled = v1 - coef["r1_settle"] * (v1 - previous1)
     v2_early = v2 - coef["r2_settle"] * (v2 - previous2)
 
     # time grid with every knot and edge
@@ -94,7 +95,7 @@ def write_wave(path, coef=KNOWN, carry=CARRY, circuit_v1_sign=-1, drop=(), garbl
     times = times[(times >= 0) & (times <= end)]
 
     columns = {"time": times}
-    columns["v1"] = circuit_v1_sign * held_output(times, v1, v1, v1_late)
+    columns["v1"] = circuit_v1_sign * held_output(times, v1_sampled, v1_sampled, v1)
     columns["v2"] = -held_output(times, v2, v2_early, v2)
     columns["cm1"] = np.full_like(times, 0.925)
     columns["cm2"] = np.full_like(times, 0.907)
