@@ -84,9 +84,9 @@ def test_equal_lags_match_shifted_samples(vvp, workdir):
 
 ROUGH = dict(
     r1_in_a=0.26, r1_in_b=0.24, r1_dac_a=0.255, r1_dac_b=0.245, r1_dump=0.98, r1_off_a=1e-3, r1_off_b=-2e-3,
-    r1_settle=0.01, r1_clip_v=0.45, r1_a0_db=60.0, r1_a_edge_db=40.0, r1_edge_v=0.6,
+    r1_carry=-0.02, r1_settle=0.01, r1_clip_v=0.45, r1_a0_db=60.0, r1_a_edge_db=40.0, r1_edge_v=0.6,
     r2_in_a=0.52, r2_in_b=0.49, r2_dac_a=0.26, r2_dac_b=0.24, r2_dump=0.99, r2_off_a=-1e-3, r2_off_b=3e-3,
-    r2_settle=0.02, r2_clip_v=0.3, r2_beta=0.35, r2_a0_db=55.0, r2_a_edge_db=45.0, r2_edge_v=0.5,
+    r2_carry=-0.012, r2_settle=0.02, r2_clip_v=0.3, r2_beta=0.35, r2_a0_db=55.0, r2_a_edge_db=45.0, r2_edge_v=0.5,
     comp_offset_v=2e-3, comp_hyst_v=6e-3,
 )
 
@@ -118,12 +118,16 @@ def one_step(values, x, bits, states):
         path = "a" if n % 2 else "b"
         older1 = v1[n - 2] if n >= 2 else 0.0
         older2 = v2[n - 2] if n >= 2 else 0.0
+        last1 = v1[n - 1] if n >= 1 else 0.0
+        last2 = v2[n - 1] if n >= 1 else 0.0
         sample = x[n - 1] if n >= 1 else 0.0
         held = seen1[n - 2] if n >= 2 else 0.0
         predicted[n, 0] = bend(-values["r1_dump"] * older1 - values[f"r1_in_{path}"] * sample
-                               + values[f"r1_dac_{path}"] * vref * d[n] + values[f"r1_off_{path}"], values, 1)
+                               + values[f"r1_dac_{path}"] * vref * d[n] + values[f"r1_off_{path}"]
+                               + values["r1_carry"] * last1, values, 1)
         predicted[n, 1] = bend(-values["r2_dump"] * older2 - values[f"r2_in_{path}"] * held
-                               + values[f"r2_dac_{path}"] * vref * d[n] + values[f"r2_off_{path}"], values, 2)
+                               + values[f"r2_dac_{path}"] * vref * d[n] + values[f"r2_off_{path}"]
+                               + values["r2_carry"] * last2, values, 2)
     decision = seen2 + values["comp_offset_v"] + values["comp_hyst_v"] * d[1:-1] / 2
     return predicted, decision
 
