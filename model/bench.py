@@ -9,7 +9,7 @@ import sys
 
 import numpy as np
 
-from model import block_figures, params, resonator_fit, sim, spice
+from model import block_figures, chopped, params, resonator_fit, sim, spice
 from model.figures import im3_dbc, image_dbc, overload_recovery_clocks, snr_db
 from model.ideal_loop import FS_HZ
 from model.loop_deck import DeckTiming
@@ -47,20 +47,39 @@ def bin_tone(freq_hz, count):
     return round(freq_hz * count / FS_HZ) * FS_HZ / count
 
 
-def block_parameters(workdir, header, netlist):
-    """Every model parameter from the block decks at this corner or sample."""
-    values = dict(params.IDEAL)
+class BenchError(RuntimeError):
+    pass
+
+
+def model_values(measured, seed):
+    """The model's parameters from the block figures; one that no deck measured raises."""
+    missing = [name for name in params.IDEAL if name != "seed" and name not in measured]
+    if missing:
+        raise BenchError(f"no block deck measured {', '.join(missing)}")
+    values = {name: measured[name] for name in params.IDEAL if name != "seed"}
+    values["seed"] = float(seed)
+    extras = {name: value for name, value in measured.items() if name not in params.IDEAL}
+    return values, extras
+
+
+def block_parameters(workdir, header, netlist, mismatch=False):
+    """Every model parameter from the block decks at this corner or sample.
+
+    On a mismatch sample the first resonator's path weights come from the chopped deck, which
+    resolves them about ten times finer than the coefficient fit."""
     started = cpu_minutes()
     measured = {}
     measured.update(resonator_fit.measure(workdir, header, netlist))
+    if mismatch:
+        chop = chopped.measure(workdir, header, netlist)
+        measured.update({f"r1_{name}": chop[name] for name in ("in_a", "in_b", "dac_a", "dac_b")})
+        measured.update({f"chop_{name}": value for name, value in chop.items()})
     measured.update(block_figures.ota(workdir, header, netlist))
     measured.update(block_figures.comparator(workdir, header, netlist))
     measured.update(block_figures.sampler(workdir, header, netlist))
     measured.update(block_figures.noise(workdir, header, netlist))
-    extras = {name: value for name, value in measured.items() if name not in values}
-    values.update({name: value for name, value in measured.items() if name in values})
     seed = os.environ.get("SIGNOFF_SEED") or "1"
-    values["seed"] = float(int(seed))
+    values, extras = model_values(measured, int(seed))
     params.write(workdir / "params.txt", values, f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, seed {seed}")
     print("model parameters (params.txt in the run folder)")
     for name, value in values.items():
@@ -171,7 +190,7 @@ def corner():
 
 def mismatch():
     header, netlist, workdir = spice.corner_files()
-    values = block_parameters(workdir, header, netlist)
+    values = block_parameters(workdir, header, netlist, mismatch=True)
     vvp = sim.compile(workdir)
     freq = bin_tone(5.08e6, LONG)
     bits = sim.run(vvp, values, tone_stimulus(LONG, -6.0, freq), workdir, "image")
