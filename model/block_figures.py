@@ -6,7 +6,7 @@ import re
 
 import numpy as np
 
-from model import spice
+from model import resonator_fit, spice
 
 VCM_V = 0.9
 EDGE_V = 0.6                 # differential output where the edge gain is taken
@@ -336,34 +336,87 @@ def sampler(workdir, header, netlist):
             "ron_in_max_ohm": float(max(np.max(values) for values in resistance.values()))}
 
 
-def noise(workdir, header, netlist):
-    """Estimated rms differential output noise of each resonator per integration.
+NOISE_PERIODS = 30
+NOISE_STEP_S = 0.25e-9
+NOISE_COLUMNS = ("time", "quiet", "noisy", "p1", "win")
 
-    This is an estimate, not a transient noise run. It adds the kT/C of the sampled, dumped and
-    reset capacitors (switched_capacitor_noise_v) at the corner's temperature to the OTA's output
-    noise from a .noise run (noise.sp): the schematic OTA in one side's integrating network, its
-    feedback capacitor against everything else on the virtual ground (from the measured feedback
-    factor) with the output load outside the OTA. The OTA noise is integrated from 1 MHz to
-    10 GHz, which holds the whole closed-loop response (its -3 dB bandwidth is reported)."""
+
+def noise_sigma_v(density_v, beta, step_s=NOISE_STEP_S):
+    """Per-side rms of a source held for step_s whose white density matches the OTA's input noise.
+
+    density_v is the closed-loop differential output density in V/sqrt(Hz); times beta it is the
+    differential input noise, half of whose power goes to each side."""
+    if not (density_v > 0 and 0 < beta < 1 and step_s > 0):
+        raise BlockFigureError("noise: density, feedback factor and step must be positive")
+    return math.sqrt((density_v * beta) ** 2 / 2 / (2 * step_s))
+
+
+def stored_noise_v(wave, periods=NOISE_PERIODS):
+    """rms of the noise that each integration leaves in the state, from the two copies' outputs.
+
+    The states are read at each fall of p1, and since the dump takes the state of two periods
+    before with the opposite sign, each integration's share is diff[n] + diff[n-2]. The first
+    four periods, from reset, are left out."""
+    time = wave["time"]
+    falls = resonator_fit.crossings(time, wave["p1"], False)
+    falls = falls[falls > time[0] + 1e-9]
+    if len(falls) < periods - 1:
+        raise BlockFigureError(f"noise transient: {len(falls)} falls of p1, expected {periods - 1} or more")
+    if np.max(np.interp(falls, time, wave["win"])) > 0.01 or np.max(wave["win"]) < 0.99:
+        raise BlockFigureError("noise transient: the noise window is open where the states are read")
+    diff = np.interp(falls, time, wave["noisy"]) - np.interp(falls, time, wave["quiet"])
+    share = diff[6:] + diff[4:-2]
+    if not np.all(np.isfinite(share)) or not np.any(share):
+        raise BlockFigureError("noise transient: the noisy copy equals the quiet one")
+    return float(np.sqrt(np.mean(share ** 2)))
+
+
+def noise(workdir, header, netlist):
+    """Estimated rms differential noise that each integration leaves in each resonator's state.
+
+    This is an estimate. It adds the kT/C of the sampled, dumped and reset capacitors
+    (switched_capacitor_noise_v) at the corner's temperature to the OTA's noise that stays in the
+    state. For the first resonator that comes from a transient with seeded sources at the OTA's
+    inputs against a quiet twin (noise_tran.sp), sized from the white output density of a .noise
+    run of the OTA in one side's integrating network (noise.sp, at 20 MHz). The second resonator's
+    OTA noise, integrated over 1 MHz to 10 GHz in the same .noise run, is scaled by the share that
+    stays in the first one."""
     workdir = pathlib.Path(workdir)
     divider = spice.run("feedback_factor.sp", "feedback_factor", workdir, header, netlist)
     mim = figure(divider, "mim_ca_ff_per_um2"), figure(divider, "mim_dw_um")
     text = read_netlist(netlist)
     loads = output_loads(text, *mim)
-    networks, params = {}, {}
+    networks, params, betas = {}, {}, {}
     for stage, resonator, load in (("r1", "res1", loads[0]), ("r2", "res2", loads[1])):
         inputs, rotating = network_capacitors(text, resonator, *mim)
         beta = feedback_factor(divider, stage)
+        betas[stage] = beta
         networks[stage] = (float(np.mean(list(inputs.values()))), rotating)
         params.update({f"{stage}_cf": f"{rotating:.6e}", f"{stage}_cin": f"{rotating * (1 / beta - 1):.6e}",
                        f"{stage}_cl": f"{load:.6e}"})
     figures = spice.run("noise.sp", "noise", workdir, header, netlist, params)
     kelvin = figure(figures, "temp_c") + 273.15
-    values = {}
+
+    sigma = noise_sigma_v(figure(figures, "r1_onoise_density"), betas["r1"])
+    wave = workdir / "noise_wave.txt"
+    wave.unlink(missing_ok=True)
+    spice.run("noise_tran.sp", "noise_tran", workdir, header, netlist,
+              {"noise_sigma_v": f"{sigma:.6e}", "noise_step_s": f"{NOISE_STEP_S:.6e}",
+               "tend": f"{55.4e-9 + NOISE_PERIODS * 50e-9 + 35e-9:.6e}"})
+    if not wave.is_file():
+        raise BlockFigureError(f"{wave}: the noise transient wrote no waveform")
+    try:
+        stays = stored_noise_v(resonator_fit.read_wave(wave, NOISE_COLUMNS))
+    except resonator_fit.FitError as error:
+        raise BlockFigureError(str(error)) from error
+    share = stays / figure(figures, "r1_ota_noise_v")
+
+    values = {"ota_stored_share": share, "r1_noise_source_sigma_v": sigma}
     for stage, (input_f, feedback_f) in networks.items():
         switched = switched_capacitor_noise_v(kelvin, input_f, feedback_f)
-        amplifier = figure(figures, f"{stage}_ota_noise_v")
+        closed_loop = figure(figures, f"{stage}_ota_noise_v")
+        amplifier = stays if stage == "r1" else closed_loop * share
         values.update({f"{stage}_noise_v": math.hypot(switched, amplifier), f"{stage}_ktc_noise_v": switched,
-                       f"{stage}_ota_noise_v": amplifier,
+                       f"{stage}_ota_noise_v": amplifier, f"{stage}_ota_closed_loop_noise_v": closed_loop,
                        f"{stage}_closed_loop_bw_hz": figure(figures, f"{stage}_closed_loop_bw_hz")})
     return values

@@ -1,4 +1,5 @@
 import math
+import pathlib
 
 import numpy as np
 import pytest
@@ -378,28 +379,90 @@ def noise_answers(**changes):
     divider.update({f"r1_beta_{k}": 0.4 for k in range(3)})
     divider.update({f"r2_beta_{k}": 0.25 for k in range(3)})
     figures = {"temp_c": 26.85, "r1_ota_noise_v": 300e-6, "r2_ota_noise_v": 400e-6,
-               "r1_closed_loop_bw_hz": 1e8, "r2_closed_loop_bw_hz": 9e7}
+               "r1_closed_loop_bw_hz": 1e8, "r2_closed_loop_bw_hz": 9e7, "r1_onoise_density": 20e-9}
     figures.update(changes)
-    return {"feedback_factor.sp": divider, "noise.sp": figures}
+    return {"feedback_factor.sp": divider, "noise.sp": figures, "noise_tran.sp": {}}
+
+
+def noise_wave(path, shares, window_at_read=0.0, quiet_equals_noisy=False):
+    """Outputs of the two copies: the noisy one integrates shares[n] in period n, read at each p1 fall."""
+    period = 50e-9
+    count = len(shares)
+    diff = np.zeros(count)
+    for n in range(count):
+        diff[n] = shares[n] - (diff[n - 2] if n >= 2 else 0.0)
+    rows = []
+    for n in range(count):
+        begin = 5e-9 + n * period
+        for offset, p1, win in ((0.0, 0.0, 0.0), (0.5e-9, 1.8, 0.0), (24.5e-9, 1.8, window_at_read),
+                                (25.5e-9, 0.0, window_at_read), (26e-9, 0.0, 1.0), (49e-9, 0.0, 1.0)):
+            quiet = 0.01 * np.sin(n)
+            noisy = quiet if quiet_equals_noisy else quiet + diff[n]
+            rows.append((begin + offset, quiet, noisy, p1, win))
+    lines = ["time quiet noisy p1 win"] + [" ".join(f"{value:.9e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def noise_run(answers, calls, shares, **options):
+    fake = fake_run(answers, calls)
+
+    def run(body, name, workdir, header, netlist, params=None):
+        if body == "noise_tran.sp":
+            noise_wave(pathlib.Path(workdir) / "noise_wave.txt", shares, **options)
+        return fake(body, name, workdir, header, netlist, params)
+    return run
+
+
+SHARES = 150e-6 * np.where(np.arange(30) % 3 == 0, 1.0, -1.0) * np.sqrt(np.arange(30) % 3 + 1) / np.sqrt(2)
+
+
+def test_noise_source_size_known_answer():
+    # 20 nV/sqrt(Hz) at the output, beta 0.4: 8 nV/sqrt(Hz) differential, 32e-18 V^2/Hz a side
+    assert block_figures.noise_sigma_v(20e-9, 0.4, 0.25e-9) == pytest.approx(np.sqrt(32e-18 / 0.5e-9))
+    with pytest.raises(BlockFigureError):
+        block_figures.noise_sigma_v(-1e-9, 0.4)
 
 
 def test_noise_block(monkeypatch, tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(netlist_text())
     calls = []
-    monkeypatch.setattr(block_figures.spice, "run", fake_run(noise_answers(), calls))
+    monkeypatch.setattr(block_figures.spice, "run", noise_run(noise_answers(), calls, SHARES))
     values = block_figures.noise(tmp_path, tmp_path / "header.spice", netlist)
-    params = dict(calls[-1][1])
-    assert calls[-1][0] == "noise.sp"
+    params = dict(calls[1][1])
+    assert calls[1][0] == "noise.sp"
     # Cf 1.6 pF; everything else on the node Cf (1/beta - 1) = 2.4 pF; wiring on VOUTP 0.1 pF
     assert float(params["r1_cf"]) == pytest.approx(1.6e-12)
     assert float(params["r1_cin"]) == pytest.approx(2.4e-12)
     assert float(params["r1_cl"]) == pytest.approx(0.1e-12)
     assert float(params["r2_cin"]) == pytest.approx(0.6e-12)
+    assert calls[2][0] == "noise_tran.sp"
+    assert float(calls[2][1]["noise_sigma_v"]) == pytest.approx(block_figures.noise_sigma_v(20e-9, 0.4), rel=1e-5)
+    stays = np.sqrt(np.mean(SHARES[6:] ** 2))
+    assert values["r1_ota_noise_v"] == pytest.approx(stays, rel=1e-6)
+    assert values["ota_stored_share"] == pytest.approx(stays / 300e-6, rel=1e-6)
+    assert values["r2_ota_noise_v"] == pytest.approx(400e-6 * stays / 300e-6, rel=1e-6)
     switched = block_figures.switched_capacitor_noise_v(300.0, (0.41e-12 + 3 * 0.4e-12) / 4, 1.6e-12)
     assert values["r1_ktc_noise_v"] == pytest.approx(switched)
-    assert values["r1_noise_v"] == pytest.approx(math.hypot(switched, 300e-6))
-    assert values["r2_noise_v"] > values["r2_ota_noise_v"] == 400e-6
+    assert values["r1_noise_v"] == pytest.approx(math.hypot(switched, stays))
+
+
+@pytest.mark.parametrize("options, message", [({"window_at_read": 1.0}, "window"),
+                                              ({"quiet_equals_noisy": True}, "equals")])
+def test_noise_block_with_bad_transient_fails(monkeypatch, tmp_path, options, message):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(netlist_text())
+    monkeypatch.setattr(block_figures.spice, "run", noise_run(noise_answers(), [], SHARES, **options))
+    with pytest.raises(BlockFigureError, match=message):
+        block_figures.noise(tmp_path, tmp_path / "header.spice", netlist)
+
+
+def test_noise_block_without_waveform_fails(monkeypatch, tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(netlist_text())
+    monkeypatch.setattr(block_figures.spice, "run", fake_run(noise_answers(), []))
+    with pytest.raises(BlockFigureError, match="no waveform"):
+        block_figures.noise(tmp_path, tmp_path / "header.spice", netlist)
 
 
 def test_noise_block_without_temperature_fails(monkeypatch, tmp_path):
@@ -407,6 +470,6 @@ def test_noise_block_without_temperature_fails(monkeypatch, tmp_path):
     netlist.write_text(netlist_text())
     answers = noise_answers()
     del answers["noise.sp"]["temp_c"]
-    monkeypatch.setattr(block_figures.spice, "run", fake_run(answers, []))
+    monkeypatch.setattr(block_figures.spice, "run", noise_run(answers, [], SHARES))
     with pytest.raises(BlockFigureError, match="temp_c"):
         block_figures.noise(tmp_path, tmp_path / "header.spice", netlist)

@@ -97,6 +97,13 @@ destroy
 * Output noise from 1 MHz to 10 GHz. Below 1 MHz the OTA's noise is a slow charge error that
 * the loop puts near DC, outside the band at fs/4.
 noise v(op1,on1) vdrive dec 20 1e6 1e10
+* Output density at 20 MHz (point 26 of the sweep), inside the closed loop's band, where the
+* OTA's input noise is white. The transient noise deck is sized from it.
+setplot noise1
+let density1 = onoise_spectrum[26]
+let density1_hz = real(frequency[26])
+echo "r1_onoise_density = $&density1"
+echo "r1_onoise_density_hz = $&density1_hz"
 setplot noise2
 let total1 = onoise_total
 echo "r1_ota_noise_v = $&total1"
