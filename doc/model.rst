@@ -27,7 +27,10 @@ rotate as in the circuit. Each result is then bent by the OTA's gain curve,
 ``v = v_lin (1 + 1/(A0 beta)) / (1 + 1/(A(v) beta))`` with ``1/A(v)`` growing with ``v^2`` from
 the centre gain to the gain at ``edge_v``, clipped at the measured swing ``clip_v``, and given
 thermal noise of rms ``noise_v`` from a fixed seed. The next stage and the comparator see
-``v[n] - settle (v[n] - v[n-1])``. The sampler takes each side of the input at
+``v[n] - settle (v[n] - v[n-1])``. For the first resonator v is the settled output at the end
+of p1, and ``r1_settle`` gives what res2 samples at the fall of p1e. For the second resonator v
+is the output at the fall of p1e, where its feedback capacitor is held, and ``r2_settle`` gives
+what the comparator strobes. Each settle share is applied once, in what the next block sees. The sampler takes each side of the input at
 ``t_m - lag(v_side)``, where the lag of each path at VCM and its first- and second-order change
 with the side's voltage come from the input gates.
 
@@ -68,15 +71,56 @@ Where the parameters come from
      - ``sampler_lag.sp``
      - each input gate's resistance on the extracted ``res1`` from 0.5 to 1.3 V, times its own
        input capacitor, fitted over VCM +-0.2 V
+   * - ``r1_in_?``, ``r1_dac_?`` on a mismatch sample (``model_mm``)
+     - ``chopped.sp``
+     - ``res1``, ``res2``, ``clkgen`` and ``bias`` with a chopped full-scale input and matched DAC
+       bits for 96 periods (``model/chopped.py``, below)
    * - ``r?_noise_v``
-     - ``noise.sp``
+     - ``noise.sp``, ``noise_tran.sp``
      - an estimate: kT/C of the sampled, dumped and reset capacitors at the corner's
-       temperature, plus ``.noise`` of the OTA in one side's integrating network integrated
-       over 1 MHz to 10 GHz
+       temperature, plus the OTA noise that stays in the state (below)
+
+A model parameter that no deck measured stops the bench with an error that names it.
 
 The noise figure is an estimate because ngspice has no periodic noise analysis and its devices
-are silent in a transient. The OTA term dominates the first resonator (290 uV against 100 uV
-of kT/C at tt, output-referred per integration).
+are silent in a transient. The OTA's noise at its output while it integrates does not all stay
+in the state. What stays is the charge that the capacitors leaving the virtual ground take with
+them at the end of p2, roughly beta (Ci + Cdump) / Cf of the output noise. We measure it on the
+first resonator with ``noise_tran.sp``. Two schematic copies of the resonator (the OTA and
+``p2p1`` with the extracted wire loads of ``res1``) run on one clock with an idle full-scale input
+matched by the DAC. The noisy copy has a seeded ``trrandom`` source in series with each OTA
+input, sized from the white output density of ``noise.sp`` at 20 MHz times beta, and switched on
+from the start of p2 to 2 ns into p1. Both copies are read where their outputs have settled
+quietly, and each integration's share of the difference, d[n] + d[n-2], gives the rms over 24
+periods (about 15% statistical error). The second resonator's closed-loop OTA noise is scaled by
+the share found on the first. The switches' own thermal noise is the kT/C term.
+
+Chopped path weights
+--------------------
+
+The image of the path mismatch depends on (in_a/dac_a)/(in_b/dac_b), which the 32-dump fit of
+``coef.sp`` finds only to a few tenths of a percent. On a mismatch sample the model therefore
+takes the first resonator's path weights from ``chopped.sp``. Its input is a full-scale square
+wave at fs/4 (+, +, -, - on consecutive samples), so each path sees a sign that alternates from
+one of its samples to the next, and the DAC bits follow it. Each dump then leaves only the path's
+input-minus-DAC charge g = VREF (dac - in) and its offset. Because the dump inverts the held
+state, g piles up from dump to dump while the offset does not, and the states stay within about
+25 mV. Halfway through the 80 growth dumps the chop turns over, so that the states come back and
+the dump share, which bends a one-way ramp, can be fitted apart from g.
+
+``model/chopped.py`` fits the growth by output error: each half from its own two start states,
+the dump share by a one-dimensional search, and g and an offset for each path and feedback
+capacitor (dump modulo 6). A short tail then flips one bit and one input per path, each undone
+two dumps later, which gives VREF (in + dac) to a few tenths of a percent by an equation-error
+fit. The ratio in/dac = (sum - g)/(sum + g) needs the sum only that well, because g is a
+percent of it. With a 1 mV read error on synthetic states, the path ratio comes back to 0.022%
+rms (``tests/test_chopped.py``), against 0.76% for the 32-dump fit. The states are read 2 ns
+before the fall of p1e, where the output is flat to a few microvolts.
+
+On transistors the input-minus-DAC charge depends on which feedback capacitor integrates it. At
+tt g ranges over 3.3 mV between the three capacitors of a path, against path means of -0.6 and
+-1.4 mV. The model keeps one weight per path, the mean over its capacitors. The rest, like the
+capacitors' own mismatch, moves the signal by fs/3 and fs/6, outside the band.
 
 Benches
 -------
@@ -89,8 +133,10 @@ deck's stimulus and record (tone phase 281 degrees, 320 outputs, 64 dropped, 256
 record is run without thermal noise, because the transistor transient has none either, and
 the spread of the same figure over 36 tone phases is printed beside it. It also prints the
 overload recovery (+3 dBFS for 200 clocks, then -6 dBFS) and the peak states at -3 dBFS.
-``model_mm`` repeats the block decks on each mismatch sample and prints ``image_dbc`` of a
--6 dBFS tone at 5.0800 MHz.
+``model_mm`` repeats the block decks on each mismatch sample, adds ``chopped.sp``, and prints
+``image_dbc`` of a -6 dBFS tone at 5.0800 MHz with the chopped path ratio
+(``path_ratio_pct``) beside it. Every deck is kept on each sample, because none was shown to be
+unchanged by mismatch.
 
 Results
 -------

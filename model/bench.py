@@ -72,7 +72,9 @@ def block_parameters(workdir, header, netlist, mismatch=False):
     measured.update(resonator_fit.measure(workdir, header, netlist))
     if mismatch:
         chop = chopped.measure(workdir, header, netlist)
-        measured.update({f"r1_{name}": chop[name] for name in ("in_a", "in_b", "dac_a", "dac_b")})
+        for name in ("in_a", "in_b", "dac_a", "dac_b"):
+            measured[f"coef_r1_{name}"] = measured[f"r1_{name}"]
+            measured[f"r1_{name}"] = chop[name]
         measured.update({f"chop_{name}": value for name, value in chop.items()})
     measured.update(block_figures.ota(workdir, header, netlist))
     measured.update(block_figures.comparator(workdir, header, netlist))
@@ -196,6 +198,7 @@ def mismatch():
     bits = sim.run(vvp, values, tone_stimulus(LONG, -6.0, freq), workdir, "image")
     figure = Figures(workdir)
     figure("image_dbc", image_dbc(bits, FS_HZ, freq), 2)
+    figure("path_ratio_pct", 100 * ((values["r1_in_a"] / values["r1_dac_a"]) / (values["r1_in_b"] / values["r1_dac_b"]) - 1), 4)
     figure("path_in_ratio_pct", 100 * (values["r1_in_a"] / values["r1_in_b"] - 1), 4)
     figure("path_dac_ratio_pct", 100 * (values["r1_dac_a"] / values["r1_dac_b"] - 1), 4)
     figure("cpu_minutes", cpu_minutes(), 2)

@@ -336,8 +336,8 @@ def sampler(workdir, header, netlist):
             "ron_in_max_ohm": float(max(np.max(values) for values in resistance.values()))}
 
 
-NOISE_PERIODS = 30
-NOISE_STEP_S = 0.25e-9
+NOISE_PERIODS = 22
+NOISE_STEP_S = 0.4e-9
 NOISE_COLUMNS = ("time", "quiet", "noisy", "p1", "win")
 
 
@@ -406,7 +406,7 @@ def noise(workdir, header, netlist):
     if not wave.is_file():
         raise BlockFigureError(f"{wave}: the noise transient wrote no waveform")
     try:
-        stays = stored_noise_v(resonator_fit.read_wave(wave, NOISE_COLUMNS))
+        stays = stored_noise_v(resonator_fit.read_wave(wave, NOISE_COLUMNS, repeated_times=True))
     except resonator_fit.FitError as error:
         raise BlockFigureError(str(error)) from error
     share = stays / figure(figures, "r1_ota_noise_v")

@@ -88,8 +88,11 @@ class FitError(ValueError):
     pass
 
 
-def read_wave(path, columns=COLUMNS):
-    """The deck's wrdata file as a dict of columns; a missing column or a garbled line raises."""
+def read_wave(path, columns=COLUMNS, repeated_times=False):
+    """The deck's wrdata file as a dict of columns; a missing column or a garbled line raises.
+
+    repeated_times lets a row repeat the time of the one before (ngspice writes both sides of a
+    breakpoint), and such rows are dropped."""
     path = pathlib.Path(path)
     try:
         lines = path.read_text().splitlines()
@@ -112,6 +115,8 @@ def read_wave(path, columns=COLUMNS):
     data = np.array(rows)
     if len(data) < 2 or not np.all(np.isfinite(data)):
         raise FitError(f"{path}: too few points or a value that is not finite")
+    if repeated_times:
+        data = data[np.concatenate(([True], np.diff(data[:, 0]) != 0))]
     if np.any(np.diff(data[:, 0]) <= 0):
         raise FitError(f"{path}: time does not increase")
     return {name: data[:, index] for index, name in enumerate(columns)}

@@ -293,3 +293,15 @@ def test_netlist_without_start_nets_fails(tmp_path):
         check_netlist(bad)
     with pytest.raises(FitError, match="cannot read"):
         check_netlist(tmp_path / "absent.spice")
+
+
+def test_repeated_time_fails_unless_allowed(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("time a\n0 1\n1e-9 2\n1e-9 3\n2e-9 4\n1.5e-9 5\n")
+    with pytest.raises(FitError, match="does not increase"):
+        resonator_fit.read_wave(path, ("time", "a"))
+    with pytest.raises(FitError, match="does not increase"):
+        resonator_fit.read_wave(path, ("time", "a"), repeated_times=True)
+    path.write_text("time a\n0 1\n1e-9 2\n1e-9 3\n2e-9 4\n")
+    wave = resonator_fit.read_wave(path, ("time", "a"), repeated_times=True)
+    assert list(wave["a"]) == [1, 2, 4]

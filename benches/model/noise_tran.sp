@@ -70,7 +70,7 @@ Xnetn vdda 0 vinp vinn gnp gnn onp onn vrefp vrefn vcm
 * the hold release, which stops ngspice with a time step too small.
 Vrandp randp 0 dc 0 trrandom(2 {noise_step_s} {noise_step_s/3} {noise_sigma_v} 0)
 Vrandn randn 0 dc 0 trrandom(2 {noise_step_s} {noise_step_s/3} {noise_sigma_v} 0)
-Vwin win 0 pulse(0 1 {t0-26n} 0.1n 0.1n 27.8n {tper})
+Vwin win 0 pulse(0 1 {t0-24n} 0.1n 0.1n 27.5n {tper})
 Bgatep gatep 0 v=v(randp)*v(win)
 Bgaten gaten 0 v=v(randn)*v(win)
 * The random steps are rounded off with a time constant of 40% of a step, so that the inputs see
