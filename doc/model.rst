@@ -91,9 +91,13 @@ first resonator with ``noise_tran.sp``. Two schematic copies of the resonator (t
 matched by the DAC. The noisy copy has a seeded ``trrandom`` source in series with each OTA
 input, sized from the white output density of ``noise.sp`` at 20 MHz times beta, and switched on
 from the start of p2 to 2 ns into p1. Both copies are read where their outputs have settled
-quietly, and each integration's share of the difference, d[n] + d[n-2], gives the rms over 24
-periods (about 15% statistical error). The second resonator's closed-loop OTA noise is scaled by
-the share found on the first. The switches' own thermal noise is the kT/C term.
+quietly, and each integration's share of the difference, d[n] + d[n-2], gives the rms over 16
+shares (about 18% statistical error). The second resonator's closed-loop OTA noise is scaled by
+the share found on the first. The switches' own thermal noise is the kT/C term. In the
+development run at tt (``signoff sim`` of the ``model`` bench, extracted ``res1``) 89 uV of the
+OTA's 290 uV stays, a share of 0.31, and with 100 uV of kT/C the first resonator's noise per
+integration is 134 uV where it was 307 uV. The whole noise estimate costs about 5 CPU minutes a
+corner, most of it in the transient.
 
 Chopped path weights
 --------------------

@@ -7,7 +7,7 @@ MODEL_RUNS = build/signoff/tatra.sim.model/spec/model
 MM_RUNS = build/signoff/tatra.sim.model_mm/spec/model_mm
 LOOP_TT = build/signoff/tatra.sim.loop/spec/loop/tt
 
-.PHONY: model_corners sweep mc snr_attempts first_diff waves
+.PHONY: model_corners sweep mc snr_attempts first_diff waves path_compare
 
 # model bench at the three corners (block simulations included)
 model_corners: layout
@@ -21,6 +21,13 @@ sweep: model_corners
 mc: layout
 	-signoff sim signoff/tatra.toml model_mm --samples 200
 	$(PYTHON) -m model.mc_summary $(MM_RUNS) doc/image_mc.csv doc/image_mc.png
+
+# chopped path weights of model_mm against the path_weight bench on the 20 samples at tt
+PW_RUNS = build/signoff/tatra.sim.path_weight/spec/path_weight
+path_compare: layout
+	-signoff sim signoff/tatra.toml path_weight --samples 20
+	-signoff sim signoff/tatra.toml model_mm --samples 20
+	$(PYTHON) -m model.path_compare $(PW_RUNS) $(MM_RUNS) doc/path_compare.csv
 
 # the three recorded attempts at the peak SNR row, on the tt parameters
 snr_attempts: model_corners

@@ -1,16 +1,4 @@
-"""First-resonator path weights from the chopped deck (benches/model/chopped.sp).
-
-The input is a full-scale square wave at fs/4 (+, +, -, - on consecutive samples), so each path
-sees a sign that alternates from one of its samples to the next, and the DAC bits follow it. Each
-dump then moves only the path's input-minus-DAC charge g_p = VREF (dac_p - in_p) and its offset,
-and since the dump inverts the held state, g_p piles up from dump to dump while the offset does
-not. The growth of each path's state over the first 80 dumps gives g_p to a few microvolts. A
-short tail of flipped bits and flipped inputs, each undone two dumps later, gives the sum
-VREF (in_p + dac_p) to a few tenths of a percent, which is all that the sum needs because the
-path ratio depends on it only through g_p / VREF dac_p.
-
-python3 -m model.chopped   runs the deck under signoff and prints the figures
-"""
+"""First-resonator path weights from the chopped deck; `python3 -m model.chopped` runs it under signoff."""
 
 import pathlib
 
