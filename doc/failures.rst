@@ -316,3 +316,51 @@ Slow corner's loop record refused as having no tone
    noise rises towards fs/2. The check now looks for the tone in the 4 to 6 MHz span only, where
    a tone placed in the wrong band still fails (``tests/test_spectrum.py``). The same record then
    gives -6.02 dBFS and 13.4 dB.
+
+Model measurements
+------------------
+
+First resonator's settling share applied twice
+   The coefficient fit read the first stage's state at the fall of p1e, which is what res2
+   samples, and measured ``r1_settle`` from there to the fall of p1. The model then took that
+   share off the state once more in what res2 sees. The first stage is now fitted on its
+   settled output at the fall of p1, and ``r1_settle`` gives res2's sample from it
+   (``doc/model.rst``, Equations).
+
+Carry term outside every test
+   Flipping the carry's sign in ``model/tatra_loop.sv`` left all 27 model tests passing. The
+   rough parameter set of ``tests/test_model.py`` now has a carry in both stages, and its
+   one-period reference adds it, so the sign flipped or the carry taken from the dumped or the
+   integrating capacitor each fail. An unmeasured model parameter used to keep its ideal value
+   without a word, and now stops the bench with its name.
+
+Chopped deck's first fit left 1 mV of residual
+   The first chopped run at tt (extracted ``res1``) fitted one input-minus-DAC charge per path
+   and left 1.0 mV rms, the size of the charge itself. The dumps' increments repeat every 12
+   periods to 0.05 mV, because the charge depends on which of the three feedback capacitors
+   integrates it: over the three capacitors of a path it spans 3.3 mV, around path means of
+   -0.6 and -1.4 mV. Where the chop turns over, the input holds one level for three periods,
+   and the next two dumps of each path differ by up to 1 mV. The fit now takes the charge and
+   the offset per path and capacitor, and starts the second half after the turnover from its
+   own states (0.43 mV rms over both halves, 0.03 mV over the second alone). The states are read
+   2 ns before the fall of p1e, where the output is flat, instead of on the p1 edge, which
+   kicks it by up to 0.3 mV.
+
+Noise transient stopped at the hold release
+   With the random sources stepping every 0.25 ns from t = 0, one step fell on the 2 ns
+   breakpoint of the start-up hold, and ngspice stopped with a time step of 3e-22 s. The
+   sources now start a third of a step late. The first complete run had its noise window open
+   over the end of p1, where the states are read, and was discarded.
+
+Chopped path ratio against the path_weight bench
+   At tt without mismatch the benches disagree by more than either resolves. The chopped deck
+   (extracted ``res1``) gives -0.392% for (in_a/dac_a)/(in_b/dac_b) - 1 and -0.080% for
+   in_a/in_b - 1. ``path_weight`` (the schematic network and OTA) gives -0.029% and -0.032%, and
+   the 32-dump fit of the same extracted ``res1`` gives +0.519% and +0.296%. Within each path the
+   chopped deck finds the input weight 0.3% (a) and 0.7% (b) over the DAC weight, and
+   ``path_weight`` finds it 1.4% under. Three causes are open and none was separated in the time
+   of these runs: the extracted against the schematic network, the per-capacitor spread of the
+   input-minus-DAC charge (each weight of ``path_weight`` is taken on one dump, so on one
+   feedback capacitor, and that spread is 1.6% of the DAC weight at tt), and a weight that
+   depends on the input level (full scale in the chopped deck, 0.2 and 0.4 V in the fit). The
+   per-sample table is below.

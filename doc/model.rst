@@ -30,9 +30,9 @@ thermal noise of rms ``noise_v`` from a fixed seed. The next stage and the compa
 ``v[n] - settle (v[n] - v[n-1])``. For the first resonator v is the settled output at the end
 of p1, and ``r1_settle`` gives what res2 samples at the fall of p1e. For the second resonator v
 is the output at the fall of p1e, where its feedback capacitor is held, and ``r2_settle`` gives
-what the comparator strobes. Each settle share is applied once, in what the next block sees. The sampler takes each side of the input at
-``t_m - lag(v_side)``, where the lag of each path at VCM and its first- and second-order change
-with the side's voltage come from the input gates.
+what the comparator strobes. Each settle share is applied once, in what the next block sees.
+The sampler takes each side of the input at ``t_m - lag(v_side)``, where the lag of each path at
+VCM and its first- and second-order change with the side's voltage come from the input gates.
 
 The three feedback capacitors share one dump share and one carry per stage, so their
 mismatch, whose images fall at fin +- fs/3 outside the band, is not drawn.
@@ -109,7 +109,7 @@ wave at fs/4 (+, +, -, - on consecutive samples), so each path sees a sign that 
 one of its samples to the next, and the DAC bits follow it. Each dump then leaves only the path's
 input-minus-DAC charge g = VREF (dac - in) and its offset. Because the dump inverts the held
 state, g piles up from dump to dump while the offset does not, and the states stay within about
-25 mV. Halfway through the 80 growth dumps the chop turns over, so that the states come back and
+35 mV. Halfway through the 80 growth dumps the chop turns over, so that the states come back and
 the dump share, which bends a one-way ramp, can be fitted apart from g.
 
 ``model/chopped.py`` fits the growth by output error: each half from its own two start states,
@@ -121,9 +121,9 @@ percent of it. With a 1 mV read error on synthetic states, the path ratio comes 
 rms (``tests/test_chopped.py``), against 0.76% for the 32-dump fit. The states are read 2 ns
 before the fall of p1e, where the output is flat to a few microvolts.
 
-On transistors the input-minus-DAC charge depends on which feedback capacitor integrates it. At
-tt g ranges over 3.3 mV between the three capacitors of a path, against path means of -0.6 and
--1.4 mV. The model keeps one weight per path, the mean over its capacitors. The rest, like the
+On transistors the input-minus-DAC charge depends on which feedback capacitor integrates it. In a
+development run of the chopped deck at tt (extracted ``res1``), g ranges over 3.3 mV between the
+capacitors, against path means of -0.61 mV (a) and -1.40 mV (b), and the fit leaves 0.43 mV rms. The model keeps one weight per path, the mean over its capacitors. The rest, like the
 capacitors' own mismatch, moves the signal by fs/3 and fs/6, outside the band.
 
 Benches
