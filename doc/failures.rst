@@ -364,3 +364,152 @@ Chopped path ratio against the path_weight bench
    feedback capacitor, and that spread is 1.6% of the DAC weight at tt), and a weight that
    depends on the input level (full scale in the chopped deck, 0.2 and 0.4 V in the fit). The
    per-sample table is below.
+
+Model figures before the clock and OTA repairs
+----------------------------------------------
+
+These figures were made on the model fixes of this section's entries (chopped path weights in
+``model_mm``, the noise that stays in the first resonator, one settle share, every parameter
+measured), before the clock generator's early phase lines and the first resonator's new OTA. They
+come from ``signoff sim`` runs of the ``model``, ``model_mm`` and ``path_weight`` benches on a copy
+of the project's configuration whose model benches list ``p2p1`` (the noise transient needs it)
+and allow 40 and 45 minutes. ``res1`` is extracted from the current layout and the other cells are
+schematic. The machine ran other simulations beside them, so CPU minutes are those of a loaded
+machine. They are to be rerun after the merge with ``make model_corners`` and
+``make path_compare``.
+
+.. list-table:: ``model`` bench, one run per corner
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Peak SNR in 200 kHz (``peak_snr_db``)
+     - 64.79 dB
+     - 60.42 dB
+     - 66.35 dB
+   * - IM3, two tones at -12 dBFS (``im3_dbc``)
+     - -71.40 dBc
+     - -68.68 dBc
+     - -84.39 dBc
+   * - Noise below the tone, whole-loop input (``noise_below_tone_db``)
+     - 16.69 dB
+     - 8.21 dB
+     - 16.47 dB
+   * - Same figure, mean and deviation over 36 tone phases
+     - 14.03, 1.93 dB
+     - 13.95, 2.09 dB
+     - 14.44, 1.60 dB
+   * - Image without mismatch, fitted weights (``image_nominal_dbc``)
+     - -51.76 dBc
+     - -49.56 dBc
+     - -59.82 dBc
+   * - First resonator, dump and carry (``r1_dump``, ``r1_carry``)
+     - 1.00893, -0.481%
+     - 1.00627, -1.084%
+     - 1.00400, +0.058%
+   * - Second resonator, dump and carry (``r2_dump``, ``r2_carry``)
+     - 1.00544, -0.824%
+     - 1.02445, -2.763%
+     - 0.98978, +0.805%
+   * - Noise per integration, first and second resonator (``r?_noise_v``)
+     - 134, 278 uV
+     - 113, 230 uV
+     - 157, 329 uV
+   * - Share of the OTA's closed-loop noise that stays (``ota_stored_share``)
+     - 0.308
+     - 0.336
+     - 0.309
+   * - CPU time of the bench (block decks and model)
+     - 10.9 min
+     - 10.0 min
+     - 8.7 min
+
+The whole loop was not rerun. Against its 12.71 dB at tt from the CI run of commit ae63338,
+``model_agreement_db`` is 3.98 dB, over the 2 dB goal, where that CI run's model gave 0.09 dB.
+The record is chaotic in the parameters: the same tt run's waveform fitted by the previous
+coefficient code, whose weights differ by about 1e-5, gives 13.38 dB on the same record, and
+the 36 tone phases scatter by 1.9 dB. The peak SNR at tt rises by 1.2 dB over the CI run's 63.6
+dB with the smaller noise figure, and slow stays at 60.4 dB.
+
+The chopped deck alone at tt without mismatch took 10.0 CPU minutes (96 periods), and gives a
+path ratio of -0.392% and an input ratio of -0.080% (entry above). The noise estimate takes
+about 3.5 CPU minutes of each run. ``path_weight`` takes 6.3 CPU minutes a run.
+
+``model_mm`` was run on the first six mismatch samples only (``--samples 6``), and
+``path_weight`` on the same six, because 20 samples of both did not fit the time of these runs.
+A ``model_mm`` sample now takes about 15 CPU minutes instead of 4, of which the chopped deck is
+8.7 and the noise estimate 3.5. Path ratio is (in_a/dac_a)/(in_b/dac_b) - 1 and input ratio
+in_a/in_b - 1.
+
+.. list-table:: ``model_mm`` and ``path_weight`` at tt, first six mismatch samples
+   :header-rows: 1
+
+   * - Sample
+     - Image (``image_dbc``)
+     - Path ratio, chopped
+     - Path ratio, ``path_weight``
+     - Path ratio, 32-dump fit
+     - Input ratio, chopped
+     - Input ratio, ``path_weight``
+     - CPU minutes of ``model_mm``
+   * - 1
+     - -49.71 dBc
+     - -0.270%
+     - -0.075%
+     - +0.429%
+     - -0.008%
+     - +0.124%
+     - 15.3
+   * - 2
+     - -54.52 dBc
+     - -0.307%
+     - +0.076%
+     - +0.288%
+     - -0.073%
+     - -0.095%
+     - 15.4
+   * - 3
+     - -50.74 dBc
+     - -0.468%
+     - +0.248%
+     - +0.237%
+     - -0.177%
+     - +0.206%
+     - 14.7
+   * - 4
+     - -53.78 dBc
+     - -0.362%
+     - +0.131%
+     - +0.720%
+     - +0.042%
+     - -0.281%
+     - 14.8
+   * - 5
+     - -54.97 dBc
+     - -0.345%
+     - +0.099%
+     - +0.646%
+     - +0.024%
+     - -0.006%
+     - 11.5
+   * - 6
+     - -55.80 dBc
+     - -0.306%
+     - -0.262%
+     - +0.661%
+     - -0.048%
+     - -0.585%
+     - 11.4
+
+The image is -55.80 to -49.71 dBc, with sample 1 over the specification's -50 dBc. The mean is
+-53.25 dBc over the six and -52.74 dBc over the first five, which ``image_mean`` judges. The
+chopped path ratio stays between -0.47 and -0.27% on every sample (deviation 0.07%), close to
+its -0.39% without mismatch, and sample 1, whose image is the largest, has the smallest, so the
+image is no longer set by the first resonator's path ratio but by another path difference (the
+input gates' lag or the second resonator). ``path_weight`` scatters from -0.26 to +0.25% around
+its -0.03%, and the two benches differ by 0.04 to 0.72% sample by sample, beyond its 0.15%
+resolution. The 32-dump fit of the same runs gives +0.24 to +0.72%. Which of the three the
+circuit has is the open question of the entry above. The six samples of ``model_mm`` took 83 CPU
+minutes together and the six of ``path_weight`` 25.

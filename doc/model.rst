@@ -96,7 +96,7 @@ shares (about 18% statistical error). The second resonator's closed-loop OTA noi
 the share found on the first. The switches' own thermal noise is the kT/C term. In the
 development run at tt (``signoff sim`` of the ``model`` bench, extracted ``res1``) 89 uV of the
 OTA's 290 uV stays, a share of 0.31, and with 100 uV of kT/C the first resonator's noise per
-integration is 134 uV where it was 307 uV. The whole noise estimate costs about 5 CPU minutes a
+integration is 134 uV where it was 307 uV. The whole noise estimate costs 3.5 to 5 CPU minutes a
 corner, most of it in the transient.
 
 Chopped path weights
