@@ -342,7 +342,8 @@ Chopped deck's first fit left 1 mV of residual
    -0.6 and -1.4 mV. Where the chop turns over, the input holds one level for three periods,
    and the next two dumps of each path differ by up to 1 mV. The fit now takes the charge and
    the offset per path and capacitor, and starts the second half after the turnover from its
-   own states (0.43 mV rms over both halves, 0.03 mV over the second alone). The states are read
+   own states. The rerun leaves 0.43 mV rms over both halves, and on the first run the half
+after the turnover alone fits to 0.03 mV. The states are read
    2 ns before the fall of p1e, where the output is flat, instead of on the p1 edge, which
    kicks it by up to 0.3 mV.
 

@@ -201,6 +201,11 @@ the size of the limit itself. ``make mc`` records the 200-sample distribution in
 ``doc/image_mc.csv``: mean -52.2 dBc, standard deviation 3.2 dB, worst -45.3 dBc, and 57
 samples over -50 dBc.
 
+The development runs after the chopped weights, the stored noise and the single settle share
+are in Design failures, section "Model figures before the clock and OTA repairs". There the
+first resonator's noise per integration at tt is 134 uV instead of 307 uV and the peak SNR
+64.8 dB, and the CI figures below predate them.
+
 The peak SNR falls short of the specification's 68 dB for two reasons. The ideal loop reaches
 only 66.3 dB on the same sweep, and the OTA's sampled noise costs 2 to 3 dB more. The slow
 corner loses another 3 dB, and IM3 misses there, because both resonators dump more than their
