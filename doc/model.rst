@@ -204,7 +204,7 @@ samples over -50 dBc.
 The development runs after the chopped weights, the stored noise and the single settle share
 are in Design failures, section "Model figures before the clock and OTA repairs". There the
 first resonator's noise per integration at tt is 134 uV instead of 307 uV and the peak SNR
-64.8 dB, and the CI figures below predate them.
+64.8 dB. The CI figures above predate these changes.
 
 The peak SNR falls short of the specification's 68 dB for two reasons. The ideal loop reaches
 only 66.3 dB on the same sweep, and the OTA's sampled noise costs 2 to 3 dB more. The slow
