@@ -104,6 +104,9 @@ high before the first rank can change, so Ik never dips there.
 Simulation cost
 ---------------
 
+The figures of this section were taken on the generator before the early virtual-ground lines
+(228 MOSFETs). The loop run of the present generator is at the end of the section.
+
 The loop deck spends almost all its timepoints in the 4 ns after each clock edge, and they
 come from this block's edges. Two things make them expensive:
 

@@ -136,6 +136,26 @@ the top plates leave the sampling node before the input gates open. The resonato
 slightly off the unit circle because of the OTA's finite gain: a state of -0.15 V grows by
 about 0.3% per turn at tt.
 
+The loop model's fit of ``benches/model/coef.sp`` also gives each stage's dump share (the
+weight of v[n-2]) and its carry (the weight of the other path's state v[n-1]). With the early
+virtual-ground lines of the clock generator, ``signoff sim build/dev/ext.toml coef_fit`` on the
+extracted ``res1`` (``build/dev/ext.toml`` is ``signoff/tatra.toml`` with a command bench that
+runs the fit alone) gives:
+
+====== ========== ========== ========== ==========
+Corner r1 dump    r1 carry   r2 dump    r2 carry
+====== ========== ========== ========== ==========
+fast   1.0024     -0.12%     0.9990     -0.10%
+tt     1.0007     +0.10%     0.9968     +0.09%
+slow   0.9924     +0.24%     0.9947     +0.10%
+====== ========== ========== ========== ==========
+
+Before, the output-side gate opened first and the fit gave 1.0133 and -1.74% (``r1``) and
+1.0223 and -2.5% (``r2``) at slow. The carry is now within 0.3% at every corner. At slow both
+stages dump 0.5 to 0.8% less than their state. With ideal output-side gates in a development
+copy of ``p2p2`` the second stage dumped 0.9973 at slow (see the design failures), so about
+0.25% of its shortfall is not explained, and the cause has not been found yet.
+
 Common-mode reset of the feedback capacitors
 ---------------------------------------------
 
