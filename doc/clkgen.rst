@@ -2,7 +2,7 @@ Clock generator
 ===============
 
 ``clkgen`` turns CLK and the sequencer's schedule into every switch phase of both resonators,
-the comparator's strobe and the DAC latch loads. It is transistors only (310 MOSFETs), written
+the comparator's strobe and the DAC latch loads. It is transistors only (318 MOSFETs), written
 as a page of small gates: a non-overlap core, the schedule decode, two ranks of latches and one
 gate and driver pair for each phase.
 
