@@ -226,6 +226,20 @@ slow   1.31 ns      0.90 ns      0.41 ns     0.29 ns         0.69 ns      0.58 n
 The lead of the integrate lines alone is 0.47, 0.58 and 0.69 ns (fast, tt, slow), so the
 top-plate lines set the row. The held charge on K0 is below 0.001 fC at every corner as well.
 
+The same bench on the extracted ``res1`` (``signoff sim build/dev/ext.toml clkgen``, where
+``build/dev/ext.toml`` is ``signoff/tatra.toml`` with the lead's row added; the layout is the
+one ``layout/res1.py`` draws with the new gate nets, not yet redrawn for them) and at the crossed
+corner ff, 1.7 V, -40 C (``signoff sim crossings/crossings.toml clkgen --corner ff_1v7_cold``):
+
+=========== ============ ============ =========== =============== ============
+Corner      Dead p1-p2   Dead p2-p1   VG lead     VG lead, edges  Held on Ci2
+=========== ============ ============ =========== =============== ============
+fast        0.71 ns      0.54 ns      0.32 ns     0.17 ns         < 0.001 fC
+tt          0.98 ns      0.71 ns      0.37 ns     0.22 ns         < 0.001 fC
+slow        1.42 ns      1.05 ns      0.45 ns     0.30 ns         < 0.001 fC
+ff_1v7_cold 0.94 ns      0.66 ns      0.34 ns     0.18 ns         < 0.001 fC
+=========== ============ ============ =========== =============== ============
+
 Charge errors
 -------------
 
