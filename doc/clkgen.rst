@@ -2,7 +2,7 @@ Clock generator
 ===============
 
 ``clkgen`` turns CLK and the sequencer's schedule into every switch phase of both resonators,
-the comparator's strobe and the DAC latch loads. It is transistors only (310 MOSFETs), written
+the comparator's strobe and the DAC latch loads. It is transistors only (318 MOSFETs), written
 as a page of small gates: a non-overlap core, the schedule decode, two ranks of latches and one
 gate and driver pair for each phase.
 
@@ -103,6 +103,9 @@ high before the first rank can change, so Ik never dips there.
 
 Simulation cost
 ---------------
+
+The figures of this section were taken on the generator before the early virtual-ground lines
+(228 MOSFETs). The loop run of the present generator is at the end of the section.
 
 The loop deck spends almost all its timepoints in the 4 ns after each clock edge, and they
 come from this block's edges. Two things make them expensive:
@@ -222,6 +225,20 @@ slow   1.31 ns      0.90 ns      0.41 ns     0.29 ns         0.69 ns      0.58 n
 
 The lead of the integrate lines alone is 0.47, 0.58 and 0.69 ns (fast, tt, slow), so the
 top-plate lines set the row. The held charge on K0 is below 0.001 fC at every corner as well.
+
+The same bench on the extracted ``res1`` (``signoff sim build/dev/ext.toml clkgen``, where
+``build/dev/ext.toml`` is ``signoff/tatra.toml`` with the lead's row added; the layout is the
+one ``layout/res1.py`` draws with the new gate nets, not yet redrawn for them) and at the crossed
+corner ff, 1.7 V, -40 C (``signoff sim crossings/crossings.toml clkgen --corner ff_1v7_cold``):
+
+=========== ============ ============ =========== =============== ============
+Corner      Dead p1-p2   Dead p2-p1   VG lead     VG lead, edges  Held on Ci2
+=========== ============ ============ =========== =============== ============
+fast        0.71 ns      0.54 ns      0.32 ns     0.17 ns         < 0.001 fC
+tt          0.98 ns      0.71 ns      0.37 ns     0.22 ns         < 0.001 fC
+slow        1.42 ns      1.05 ns      0.45 ns     0.30 ns         < 0.001 fC
+ff_1v7_cold 0.94 ns      0.66 ns      0.34 ns     0.18 ns         < 0.001 fC
+=========== ============ ============ =========== =============== ============
 
 Charge errors
 -------------
