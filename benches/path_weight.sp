@@ -76,7 +76,7 @@ Rdbb dbb_s dbb 500
 * The network and OTA are instantiated here rather than as res1, so that the twenty mismatch
 * samples simulate the schematic's transistors instead of the drawn cell's finger-by-finger
 * netlist. The path weights are set by the switches' own mismatch, which both carry alike.
-Xota vdda 0 vgn vgp o1p o1n vcm vbn vbnc vbpc vbp p1 p1b p2 p2b ota
+Xota vdda 0 vgn vgp o1p o1n vcm vbn vbnc vbpc vbp p1 p1b p2 p2b ota1
 Xnet vdda 0 vinp vinn vgp vgn o1p o1n vrefp vrefn vcm
 + p1e p1eb sa sab sb sbb ta tab tb tbb ga gab gb gbb dpa dpab dpb dpbb
 + i0e i0eb i1e i1eb i2e i2eb i0 i0b i1 i1b i2 i2b u0 u0b u1 u1b u2 u2b rs

@@ -12,7 +12,9 @@ DECK = "chopped.sp"
 WAVE_FILE = "chopped_wave.txt"
 COLUMNS = ("time", "v1", "x", "p1e", "p1", "da", "db")
 
-GROWTH_DUMPS = 82
+# 56 growth dumps resolve the path ratio to about 0.04% with a 1 mV read error, and 82 to 0.02%
+# at half as much again of simulation, which a CI run of twenty mismatch samples cannot afford.
+GROWTH_DUMPS = 56
 FIRST_DUMP = 2
 GROWTH_START = 4
 

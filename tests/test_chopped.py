@@ -39,7 +39,7 @@ def test_pattern_is_chopped_and_matched():
     kinds = PATTERN["kinds"]
     assert np.all(np.isin(np.abs(x), [0.0, VREF_V]))
     matched = [n for n in range(chopped.GROWTH_START, len(d)) if kinds[n] == "matched"]
-    assert len(matched) >= 80
+    assert len(matched) >= chopped.GROWTH_DUMPS
     assert all(np.sign(x[n - 1]) == d[n] for n in matched)
     # each path's sign alternates, except once where the growth turns over
     for first in (chopped.GROWTH_START, chopped.GROWTH_START + 1):
@@ -72,14 +72,25 @@ def test_known_weights_come_back():
     assert result["path_in_pct"] == pytest.approx(100 * (KNOWN["in_a"] / KNOWN["in_b"] - 1), abs=1e-4)
 
 
-def test_read_error_of_1_mv_resolves_the_path_ratio():
-    # 400 draws give 0.022% rms and no bias beyond 0.001%
+def ratio_errors(pattern, draws=100):
     rng = np.random.default_rng(3)
-    clean = model_states()
-    errors = np.array([fit_states(clean + rng.normal(0, 1e-3, len(clean)))["path_ratio_pct"]
-                       for _ in range(100)]) - path_ratio_pct(KNOWN)
+    clean = model_states(pattern=pattern)
+    return np.array([fit_states(clean + rng.normal(0, 1e-3, len(clean)), pattern)["path_ratio_pct"]
+                     for _ in range(draws)]) - path_ratio_pct(KNOWN)
+
+
+def test_read_error_of_1_mv_resolves_the_path_ratio():
+    # 82 growth dumps: 400 draws give 0.022% rms and no bias beyond 0.001%
+    errors = ratio_errors(chopped.make_pattern(82))
     assert np.std(errors) < 0.025
     assert abs(np.mean(errors)) < 0.006
+
+
+def test_read_error_of_1_mv_on_the_deck_pattern():
+    # the deck's 56 growth dumps: 0.037% rms on these 100 draws
+    errors = ratio_errors(PATTERN)
+    assert np.std(errors) < 0.045
+    assert abs(np.mean(errors)) < 0.01
 
 
 def test_swapped_path_weights_swap_the_sign():
