@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, by reviewers who had only the specification
-and the plan. A second review of the plan later added three cases (R2-1 to R2-3), and a review of the first
-transistor landing five more (L1 to L5). Each row gives
+and the plan. A second review of the plan later added three cases (R2-1 to R2-3), a review of the first
+transistor landing five more (L1 to L5), and a review of the landing with the drawn first
+resonator and the loop model seven more (R3-1 to R3-7). Each row gives
 the failing case, how bad it is, what we changed, and the test or run that covers it. Runs are
 named by bench and corner of ``signoff run signoff/tatra.toml`` unless another command is given.
 
@@ -150,4 +151,67 @@ named by bench and corner of ``signoff run signoff/tatra.toml`` unless another c
      - ``model_agreement_db`` (0.60 dB at tt); ``make first_diff``: the bits part at the
        second clock, on fitted offsets of 0.1 mV, and after 16 clocks with those at zero,
        as with the ideal loop (``doc/model.rst``).
-
+   * - R3-1
+     - The virtual-ground and output-side integrate gates of each feedback capacitor took the same
+       Ik line, and for low outputs the output-side gate opened first, so its channel charge
+       reached the still-connected virtual ground through the held capacitor. The top-plate gates
+       to the virtual ground opened with the bottom-plate and DAC gates. The coefficient fit gave a
+       dump share of 1.013 and a carry of -1.7% (res1) and 1.022 and -2.5% (res2) at slow.
+     - Breaks ``im3`` at slow, costs 3 to 4 dB of SNR
+     - ``clkgen`` has early lines for the virtual-ground side: IkE falls four stages ahead of Ik,
+       GA and GB two stages ahead of DPA and DPB. Both networks take them on every gate that
+       touches a virtual ground. The clock generator is now a page of gate instances.
+     - ``clkgen`` with the project's own row ``clk_vg_lead`` (at least 0.15 ns) at every corner,
+       and at the fast, cold, 1.7 V crossing (``make crossings``); the fitted dump and carry per
+       corner in ``doc/p2p.rst``; ``im3`` at every corner.
+   * - R3-2
+     - The first integrator settled linearly with tau = 3.0 ns extracted, 20.9 ns to 0.1% at tt,
+       because its feedback factor in the integration phase is about 0.37.
+     - Breaks ``settling``
+     - ``res1`` has an OTA of its own, ``ota1``: a 1.5 times larger pair and tail, with about 1 pF
+       a side switched onto the outputs in the sampling phase only, so the sampling-phase crossover,
+       where 60 degrees binds, stays where it was. ``ota_loop`` finds its operating point in two
+       steps (outputs pinned to VCM, then released from node sets of the first step). The 17 ns
+       aim is missed at slow; three attempts are in ``doc/failures.rst``.
+     - ``settle`` at every corner and temperature end in both configurations, extracted;
+       ``ota_loop``; ``ota_ac`` with the project's own rows ``ota1_gain`` and ``ota1_gain_swing``.
+   * - R3-3
+     - The first resonator's path weights came from a 32-dump fit that leaves about 1 mV rms, which
+       scatters the path ratio by 0.76%, so the image figure measured the fit.
+     - Hides ``image``
+     - A chopped deck (full-scale input of alternating sign on each path, DAC bits matched) fits
+       the growth of each path over 56 dumps and resolves the ratio to 0.037% on synthetic
+       states with a 1 mV read error. ``model_mm`` takes each sample's weights from it.
+     - ``tests/test_chopped.py``; ``model_mm`` (20 samples at tt); ``make path_compare``
+       against ``path_weight``.
+   * - R3-4
+     - ``noise.sp`` added the OTA's whole closed-loop output noise to the first resonator's state
+       each integration, about twice what stays on the capacitors that leave the virtual ground.
+     - Eats SNR margin on paper
+     - A transient with seeded noise sources at the OTA's inputs and a quiet twin measures the share
+       that stays (an estimate); the second resonator's OTA noise is scaled by the same share.
+     - ``model``, which prints each stage's noise by source and the stored share.
+   * - R3-5
+     - ``clk_held_charge`` read the voltage across a held input capacitor whose bottom plate floats
+       and follows path B's bottom plates through 14 to 15 fF of extracted wiring.
+     - Reads a false miss
+     - The bench integrates the channel currents of a held node's off switches, which is the only
+       way it gains charge. The layout has grounded strips between path A's and path B's plate
+       wiring, in the array and in the switch channels.
+     - ``clkgen`` at every corner (``clk_held_charge``, ``held_k_fc``); the plate coupling in
+       ``doc/layout.rst``.
+   * - R3-6
+     - ``make loop_tt`` failed on a fresh clone because it did not build the layout, and nothing but
+       the CI script installed the Python packages.
+     - A new user's first command fails
+     - ``make setup`` installs the Python packages, and ``loop_tt`` depends on it and on the
+       layout.
+     - ``make loop_tt`` on a fresh clone with an empty HOME.
+   * - R3-7
+     - No test saw the model's carry term, a block parameter that no deck measured kept its ideal
+       value silently, and the first resonator's settling share was applied twice.
+     - Hides model faults
+     - The tests' one-period reference step has the carry, so a flipped sign or the wrong
+       capacitor fails them; a parameter that no deck measured stops the bench; the settling
+       share is applied once, in what the second resonator sees.
+     - ``tests/test_model.py``, ``tests/test_bench.py``.

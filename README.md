@@ -106,22 +106,27 @@ is an unchanged copy of the locked limits.
 
 ## Commands
 
+On a fresh machine, `make loop_tt` is the first command: it installs the Python packages, builds
+the sequencer and the layout of `res1`, runs the whole loop at typical with `res1` extracted and
+writes its spectrum to `doc/loop_spectrum_tt.png`.
+
 | Command | What it does |
 |---|---|
+| `make loop_tt` | the whole loop at typical, and its spectrum in `doc/loop_spectrum_tt.png` |
+| `make setup` | installs the Python packages that the scripts import (numpy, pytest, gdstk, matplotlib) |
 | `bash .ci/run` | installs the Python packages (numpy, pytest, gdstk, matplotlib), builds everything, runs the tests and the whole sign-off (87 minutes on 8 cores for ae63338) |
 | `make layout` | draws `res1` into `build/gds/res1.gds`, writes `doc/res1_layout.png`, extracts it and merges its fingers |
 | `make crossings` | runs the block benches at the crossed corners of the supply and temperature ranges and rewrites the table in `doc/corners.rst` (outside CI) |
-| `make loop_tt` | the whole loop at the typical corner, and its spectrum in `doc/loop_spectrum_tt.png` |
 | `make model_corners` | the `model` bench at the three corners (block simulations, then the loop model) |
 | `make sweep` | SNR against input level at the three corners, `doc/snr_sweep.csv` and `.png` |
 | `make mc` | `model_mm` on 200 mismatch samples, `doc/image_mc.csv` and `.png` |
+| `make path_compare` | the chopped path weights of `model_mm` against `path_weight`, per mismatch sample |
 | `make snr_attempts` | the recorded attempts at the peak SNR row, `doc/snr_attempts.csv` |
 | `make first_diff` | model against the `loop` run at tt (run `make loop_tt` first): first differing clock and both spectra, `doc/model_vs_loop.txt` and `doc/loop_vs_model_tt.png` |
 | `make waves` | the settling and wake-up waveforms of the datasheet |
 
-`make` builds the gm/ID tables (`build/gmid/`), the sequencer's Icarus model and kit-cell
-netlist (`build/seq/`) and the layout of `res1`. `make loop_tt` needs matplotlib, which
-`.ci/run` installs. `make sizing` prints the sizes that the cells use, with their reasons.
+`make` installs the Python packages, then builds the gm/ID tables (`build/gmid/`), the
+sequencer's Icarus model and kit-cell netlist (`build/seq/`) and the layout of `res1`. `make sizing` prints the sizes that the cells use, with their reasons.
 `make phase` rewrites the tone-phase record, `make cases` the bitstream test cases.
 
 ## Ports of the macro
@@ -143,17 +148,19 @@ netlist (`build/seq/`) and the layout of `res1`. `make loop_tt` needs matplotlib
 | Cell | File | Contents | Ports |
 |---|---|---|---|
 | `bias` | `cells/bias.spice` | beta multiplier, `res_high_po`, start-up, power-down | VDDA VSSA PD VBN VBNC VBPC VBP |
-| `ota` | `cells/ota.spice` | folded cascode, lvt input pair, own-well PMOS cascodes, SC CMFB | VDDA VSSA INP INN OUTP OUTN VCM VBN VBNC VBPC VBP P1 P1B P2 P2B |
+| `ota` | `cells/ota.spice` | folded cascode, lvt input pair, own-well PMOS cascodes, SC CMFB (second resonator) | VDDA VSSA INP INN OUTP OUTN VCM VBN VBNC VBPC VBP P1 P1B P2 P2B |
+| `ota1` | `cells/ota1.spice` | the first resonator's OTA: 1.5 times the pair and tail, about 1 pF a side switched onto the outputs in the sampling phase | as `ota` |
 | `p2p1`, `p2p2` | `cells/p2p1.spice`, `cells/p2p2.spice` | pseudo-2-path input, DAC and rotating feedback networks | VDDA VSSA VINP VINN VGP VGN VOUTP VOUTN VREFP VREFN VCM, switch phases, DA DAB DB DBB |
 | `comp` | `cells/comp.spice` | StrongARM, SR latch, one DAC latch per path | VDDD VSSD INP INN STRB LA LB RST Q QB DA DAB DB DBB |
 | `clkgen` | `cells/clkgen.spice` | non-overlap generator, schedule latches and gating, phase drivers | VDDD VSSD CLK RST S0..S5, phase bus |
 | `seq` | `rtl/seq.sv` | wake-up count and one-hot six-period schedule | CLK PD RST_INT DVALID S0..S5 |
-| `res1`, `res2` | `cells/res1.spice`, `cells/res2.spice` | an `ota` with `p2p1` or `p2p2`; `res1` is drawn by `layout/res1.py` | see `doc/p2p.rst` |
+| `res1`, `res2` | `cells/res1.spice`, `cells/res2.spice` | `ota1` with `p2p1`, `ota` with `p2p2`; `res1` is drawn by `layout/res1.py` | see `doc/p2p.rst` |
 | `tatra_top` | `cells/tatra_top.spice` | the macro | as the port table above |
 
 Ports that differ from the plan: `comp` has a RST input, which clears the SR latch and both DAC
 latches in reset. The phase bus carries TA/TB (top-plate gates that open after p1e and before
-the input gates) and RS (reset) besides the plan's phases; `doc/clkgen.rst` lists it. `seq` has
+the input gates), GA/GB and IkE (the virtual-ground gates, which open before the gates on the
+other plate) and RS (reset) besides the plan's phases; `doc/clkgen.rst` lists it. `seq` has
 two views with the same subcircuit name and ports: its SystemVerilog through ngspice's d_cosim
 and Icarus for the whole-loop deck (`cells/seq_cosim.spice`), and its Yosys netlist of kit cells
 for the `wake` and `pd` decks (`build/seq/seq_hd.spice`).
