@@ -126,8 +126,18 @@ grounds and outputs). The README's results table names the runs.
 The gain misses the 60 dB aim at the swing edges when hot, and at the centre at tt and fast by
 up to 2 dB. ``doc/failures.rst`` records the three attempts.
 
-``ota1`` was judged on the schematic ``res1`` with estimated wire loads, because the drawn
-``res1`` still holds ``ota``. "Wired" below means 181 fF on each virtual ground and 178 fF on
+Once ``res1`` was redrawn with ``ota1``, the extracted ``res1`` settled as below (``settle`` in
+``signoff run signoff/res1.toml``, CI run of commit 4c6c0ce). The 17 ns aim is missed at slow by
+0.8 ns at -40 C, and the specification's 20 ns holds at every corner and temperature end.
+
+=============================== ===================== ===================== =====================
+Extracted, -40 / 27 / 85 C      tt                    slow                  fast
+=============================== ===================== ===================== =====================
+Settling to 0.1% (ns)           14.86 / 14.15 / 13.67 17.77 / 17.12 / 16.65 12.28 / 11.35 / 10.94
+End value against the ideal (%) 0.40 / 0.38 / 0.38    0.25 / 0.31 / 0.58    0.43 / 0.31 / 0.28
+=============================== ===================== ===================== =====================
+
+Before the redraw, ``ota1`` was judged on the schematic ``res1`` with estimated wire loads. "Wired" below means 181 fF on each virtual ground and 178 fF on
 each output, as ``ota_loop`` reads them from the extraction. "Fully wired" adds every network
 net's extracted capacitance, lumped to ground. With ``ota`` the fully wired schematic settles in
 21.16 ns at tt, against 20.9 ns on the extracted ``res1``, so it is the closer estimate of the
