@@ -180,8 +180,9 @@ named by bench and corner of ``signoff run signoff/tatra.toml`` unless another c
        scatters the path ratio by 0.76%, so the image figure measured the fit.
      - Hides ``image``
      - A chopped deck (full-scale input of alternating sign on each path, DAC bits matched) fits
-       the growth of each path over 56 dumps and resolves the ratio to 0.037% on synthetic
-       states with a 1 mV read error. ``model_mm`` takes each sample's weights from it.
+       the growth of each path over 40 dumps and resolves the ratio to 0.073% on synthetic
+       states with a 1 mV read error (0.022% over 82 dumps, which CI cannot afford on twenty
+       samples). ``model_mm`` takes each sample's weights from it.
      - ``tests/test_chopped.py``; ``model_mm`` (20 samples at tt); ``make path_compare``
        against ``path_weight``.
    * - R3-4

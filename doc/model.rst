@@ -109,7 +109,7 @@ wave at fs/4 (+, +, -, - on consecutive samples), so each path sees a sign that 
 one of its samples to the next, and the DAC bits follow it. Each dump then leaves only the path's
 input-minus-DAC charge g = VREF (dac - in) and its offset. Because the dump inverts the held
 state, g piles up from dump to dump while the offset does not, and the states stay within about
-35 mV. Halfway through the 56 growth dumps the chop turns over, so that the states come back and
+35 mV. Halfway through the 40 growth dumps the chop turns over, so that the states come back and
 the dump share, which bends a one-way ramp, can be fitted apart from g.
 
 ``model/chopped.py`` fits the growth by output error: each half from its own two start states,
@@ -117,9 +117,11 @@ the dump share by a one-dimensional search, and g and an offset for each path an
 capacitor (dump modulo 6). A short tail then flips one bit and one input per path, each undone
 two dumps later, which gives VREF (in + dac) to a few tenths of a percent by an equation-error
 fit. The ratio in/dac = (sum - g)/(sum + g) needs the sum only that well, because g is a
-percent of it. With a 1 mV read error on synthetic states, the path ratio comes back to 0.037%
-rms (``tests/test_chopped.py``), against 0.76% for the 32-dump fit. 82 growth dumps would give
-0.022%, at about 40% more simulation a sample, which the CI run's twenty samples cannot afford. The states are read 2 ns
+percent of it. With a 1 mV read error on synthetic states, the path ratio comes back to 0.073%
+rms (``tests/test_chopped.py``), against 0.76% for the 32-dump fit. That error alone would put an
+image near -69 dBc, 19 dB under the specification's limit. 56 growth dumps give 0.037% and 82
+give 0.022%, at about two CPU minutes a sample for every 16 dumps, which the CI run's twenty
+samples cannot afford. The states are read 2 ns
 before the fall of p1e, where the output is flat to a few microvolts.
 
 On transistors the input-minus-DAC charge depends on which feedback capacitor integrates it. In a

@@ -7,7 +7,7 @@ MODEL_RUNS = build/signoff/tatra.sim.model/spec/model
 MM_RUNS = build/signoff/tatra.sim.model_mm/spec/model_mm
 LOOP_TT = build/signoff/tatra.sim.loop/spec/loop/tt
 
-.PHONY: model_corners sweep mc snr_attempts first_diff waves path_compare
+.PHONY: model_corners sweep mc snr_attempts first_diff waves path_compare loop_tolerance
 
 # model bench at the three corners (block simulations included)
 model_corners: layout
@@ -46,3 +46,15 @@ waves: layout seq
 	$(PYTHON) benches/plot_waves.py settle $(SETTLE_RUN) doc/settle_tt.png
 	-signoff sim signoff/tatra.toml wake --corner tt --at temp=27
 	$(PYTHON) benches/plot_waves.py wake $(WAKE_RUN) doc/wake_tt.png
+
+# whole loop at the three corners with the deck's transient tolerance and with ngspice's trtol
+# of 1, which it takes for itself when a deck holds XSPICE devices: tone, noise, power and cost
+# side by side in doc/loop_tolerance.csv
+TOLERANCE = build/tolerance
+loop_tolerance: setup seq layout
+	@mkdir -p $(TOLERANCE)
+	sed '/^set xtrtol=7$$/d' benches/loop.sp > $(TOLERANCE)/loop_trtol1.sp
+	sed 's|deck = "benches/loop.sp"|deck = "$(TOLERANCE)/loop_trtol1.sp"|' signoff/tatra.toml > $(TOLERANCE)/trtol1.toml
+	-signoff sim signoff/tatra.toml loop --out $(TOLERANCE)/loose
+	-signoff sim $(TOLERANCE)/trtol1.toml loop --out $(TOLERANCE)/tight
+	$(PYTHON) benches/loop_tolerance.py $(TOLERANCE)/loose/spec/loop $(TOLERANCE)/tight/spec/loop doc/loop_tolerance.csv

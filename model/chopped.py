@@ -12,9 +12,10 @@ DECK = "chopped.sp"
 WAVE_FILE = "chopped_wave.txt"
 COLUMNS = ("time", "v1", "x", "p1e", "p1", "da", "db")
 
-# 56 growth dumps resolve the path ratio to about 0.04% with a 1 mV read error, and 82 to 0.02%
-# at half as much again of simulation, which a CI run of twenty mismatch samples cannot afford.
-GROWTH_DUMPS = 56
+# 40 growth dumps resolve the path ratio to about 0.07% with a 1 mV read error, 56 to 0.04% and
+# 82 to 0.02%. Each dump costs a CI run of twenty mismatch samples about two CPU minutes, so the
+# deck takes the fewest that keep the fit's own image (near -69 dBc) well under the limit.
+GROWTH_DUMPS = 40
 FIRST_DUMP = 2
 GROWTH_START = 4
 

@@ -87,10 +87,10 @@ def test_read_error_of_1_mv_resolves_the_path_ratio():
 
 
 def test_read_error_of_1_mv_on_the_deck_pattern():
-    # the deck's 56 growth dumps: 0.037% rms on these 100 draws
+    # the deck's 40 growth dumps: 0.073% rms on these 100 draws
     errors = ratio_errors(PATTERN)
-    assert np.std(errors) < 0.045
-    assert abs(np.mean(errors)) < 0.01
+    assert np.std(errors) < 0.085
+    assert abs(np.mean(errors)) < 0.015
 
 
 def test_swapped_path_weights_swap_the_sign():
