@@ -83,16 +83,15 @@ The corners are ``tt`` (1.8 V, 27 C), ``slow`` (ss, high passives, 1.7 V, -40 C)
 (ff, low passives, 1.9 V, 85 C). "Model" means the loop model with parameters from block
 simulations at that corner (``doc/model.rst``), "extracted" means ``res1`` from its layout with
 the rest as schematic, and "schematic" means transistors with junction areas and estimated
-wire loads. Every figure names the run that made it. The table below comes from one ``bash .ci/run`` on a
-fresh clone of commit ae63338 with an empty HOME (5212 s on 8 cores, exit 0, both
-configurations SIGNOFF OPEN), and shows the worst value at each corner over its temperatures,
-supplies and mismatch samples. ``image_mean`` there is the mean of all 20 samples; the
-configuration now takes the first 5, which give -53.7 dBc in the same run. Rows over their
-limits are listed in ``signoff/pending`` with their reasons: the peak SNR (the ideal loop
-reaches only 66.3 dB), the image and IM3, the first resonator's settling, the OTA's gain, the
-held charge at a schedule change and the path ratio (the last three are rows of the project's
-own). Overload of +3 dBFS for 200 clocks is recovered in 22, 44 and 18 clocks at tt, slow and
-fast (loop model).
+wire loads. Every figure names the run that made it. The table below was generated from the
+last whole CI run (commit ae63338), before the first resonator's OTA, the clock generator's early
+virtual-ground lines and the redrawn ``res1``; the README's results table carries the figures of
+the present circuit and names their runs. On the present circuit the model gives a peak SNR of
+65.15, 66.11 and 65.37 dB at tt, slow and fast (the ideal loop reaches 66.3 dB), IM3 of -87.3,
+-74.0 and -77.3 dBc, and the extracted first resonator settles in at most 17.77 ns (slow, -40 C).
+Rows over their limits are listed in ``signoff/pending`` with their reasons. Overload of +3 dBFS
+for 200 clocks is recovered in 22, 22 and 20 clocks at tt, slow and fast (loop model, ``model``
+in the CI run of commit 4c6c0ce).
 
 .. include:: results_table.rst
 
@@ -103,10 +102,11 @@ While PD is high the bias generator is off with its gates at the rails, the OTAs
 comparator carry no current and the sequencer holds both resonators in reset. When PD falls the
 bias starts, the sequencer counts 24 clocks after a two-flop synchronizer, releases the
 resonators and raises DVALID four clocks later, when the first sampled input reaches DOUT.
-At every corner and at -40, 27 and 85 C DVALID rises at most 1.47 us after PD falls, with
-the analog supply current then within 0.12% of its final value (``wake``, CI run below). Powered
-down with the clock stopped and the references disconnected, the macro draws 0.12 uA at the
-fast, hot corner (``pd``). The plot is ``make waves`` (``signoff sim signoff/tatra.toml wake
+At every corner and at -40, 27 and 85 C DVALID rises at most 1.4705 us after PD falls, with
+the analog supply current then within 0.17% of its final value (``wake`` in the CI run of
+commit 4c6c0ce). Powered
+down with the clock stopped and the references disconnected, the macro draws 0.14 uA at the
+fast, hot corner (``pd``, same run). The plot is ``make waves`` (``signoff sim signoff/tatra.toml wake
 --corner tt --at temp=27`` at commit 8df01ce).
 
 .. image:: wake_tt.png
@@ -114,6 +114,10 @@ fast, hot corner (``pd``). The plot is ``make waves`` (``signoff sim signoff/tat
 
 Curves
 ------
+
+The curves below were made on the circuit of commit 8df01ce, before the first resonator's OTA,
+the early virtual-ground lines and the redrawn ``res1``, and have not been remade on the present
+circuit; the layout picture is the present one.
 
 SNR against input level, loop model at the three corners (``make sweep``, parameters of ``signoff sim signoff/tatra.toml model`` at commit 8df01ce):
 
@@ -136,7 +140,7 @@ Settling of the extracted first resonator at tt, 27 C (``make waves``, ``signoff
 .. image:: settle_tt.png
    :width: 500
 
-Layout of the first resonator (``make layout``), 185.0 x 345.8 um:
+Layout of the first resonator (``make layout``), 198.0 x 387.0 um:
 
 .. image:: res1_layout.png
    :width: 400

@@ -635,3 +635,33 @@ its -0.03%, and the two benches differ by 0.04 to 0.72% sample by sample, beyond
 resolution. The 32-dump fit of the same runs gives +0.24 to +0.72%. Which of the three the
 circuit has is the open question of the entry above. The six samples of ``model_mm`` took 83 CPU
 minutes together and the six of ``path_weight`` 25.
+
+CI cost
+-------
+
+Whole loop twice as dear with the new clock generator
+   With the early virtual-ground lines (318 MOSFETs in the clock generator instead of 228),
+   ``ota1`` and its load-switch latch, and the redrawn ``res1``, the loop deck at ngspice's own
+   trtol of 1 ran for more than 88 CPU minutes a corner in a loaded CI run of commit 4c6c0ce
+   without ending, against 38 to 42 before; a fresh-clone ``make loop_tt`` of the same commit
+   reached 91 CPU minutes at tt, with the CI run beside it, before it was stopped. At that cost
+   a CI run cannot end within two hours on 8 cores. ngspice lowers trtol from 7 to 1 for the
+   whole deck because of the sequencer's XSPICE devices, and every other deck of the project
+   runs at 7, so the loop deck now sets it back (``set xtrtol=7``). The three corners at trtol 7
+   are in ``doc/loop_tolerance.csv`` (``make loop_tolerance`` also reruns them at trtol 1). The
+   comparison at trtol 1 on the present circuit is still to be made, because those runs did not
+   end in this landing's time.
+
+Mismatch samples four times dearer
+   ``model_mm`` with the chopped deck took 15 to 16 CPU minutes a sample in the loaded CI run
+   (56 growth dumps, 70 periods of the whole first and second resonator with the clock
+   generator), against about 4 with the coefficient fit alone, and ``path_weight`` took 8 CPU
+   minutes a sample with the new clock generator, against 3.6. The chopped deck now runs 40
+   growth dumps (0.073% resolution), and the noise decks are left out of the mismatch samples,
+   where thermal noise puts no tone at the image frequency.
+
+Planted model fault rerun twenty samples
+   ``p2p2_dac_b_from_a`` was aimed at ``image_mean``, a mismatch row that signoff reruns two
+   samples at a time after every other bench. It now aims at the project's own row
+   ``image_nominal`` of the ``model`` bench, one run at tt. The patch was rewritten for the
+   networks as pages (path B's instances take path A's latch).

@@ -21,52 +21,49 @@ ratios. The macro powers down between receive slots and wakes up in a defined nu
 
 ## Results
 
-The figures come from `signoff run signoff/tatra.toml` and `signoff run signoff/res1.toml` in
-one `bash .ci/run` on a fresh clone of commit ae63338 with an empty HOME (5212 s on 8 cores,
-exit 0, both configurations SIGNOFF OPEN). The one later change to a gate, `image_mean` over
-the first 5 samples instead of 20 (commit 6fd974e), was checked with `signoff sim
-signoff/tatra.toml model_mm --samples 5` alone, not by a second CI run: -53.5 dBc on the
-working tree, -26.5 dBc on a copy with the planted fault's patch. `doc/datasheet.rst` has the table per corner. "Schematic" means transistors with
-junction areas and estimated wire loads; "extracted" means `res1` from its layout
-(`doc/layout.rst`), Magic's capacitance extraction with the parallel fingers of each MOSFET
-merged (`layout/merge_fingers.py`). Every deck that holds `res1` simulates it extracted, so the
-whole loop, `settle`, `wake`, `pd` and `clkgen` are extracted in `res1` and schematic elsewhere. The loop model
-(`doc/model.rst`) takes its parameters from block simulations at each corner and mismatch
-sample. Every miss stands in `signoff/pending`.
+The figures below come from `signoff sim` and `signoff run` of the configurations in
+`signoff/`, at commits 4c6c0ce and later of this landing, each naming its bench. A whole
+`bash .ci/run` of commit 4c6c0ce ran on a fresh clone with an empty HOME, with other
+simulations beside it: its `res1` configuration ended SIGNOFF PASS (DRC, LVS, the planted layout
+fault and the settling rows), and its `tatra` run was stopped after 125 minutes, before its three
+loops and the last mismatch samples had ended; the figures of the benches that it finished are
+quoted from it ("CI" below). "Schematic" means transistors with junction areas and estimated
+wire loads; "extracted" means `res1` from its layout (`doc/layout.rst`), Magic's capacitance
+extraction with the parallel fingers of each MOSFET merged (`layout/merge_fingers.py`). Every
+deck that holds `res1` simulates it extracted. The loop model (`doc/model.rst`) takes its
+parameters from block simulations at each corner and mismatch sample. Every miss stands in
+`signoff/pending`.
 
 | Figure | Limit | Value | Corner | From | Run |
 |---|---|---|---|---|---|
-| Whole loop, tone level at typical (`loop_tone_tt`) | -7 to -5 dBFS | -5.83 dBFS | tt | extracted res1 | `loop` at tt |
-| Whole loop, noise 4 to 6 MHz below the tone at typical (`loop_noise_tt`) | at least 12 dB | 12.7 dB | tt | extracted res1 | `loop` at tt |
-| Whole loop, tone level (`loop_tone`) | -7 to -5 dBFS | -5.77 to -5.91 dBFS | tt, slow, fast | extracted res1 | `loop` |
-| Whole loop, noise below the tone (`loop_noise`) | at least 12 dB | 12.7 dB (worst; slow 14.0, fast 13.9) | tt, slow, fast | extracted res1 | `loop` |
-| Active power, converting (`power`) | at most 6 mW | 4.18 mW (references 0.001 mW apart) | tt | extracted res1 | `loop` at tt |
-| First-integrator settling to 0.1% (`settling`), both configurations | at most 20 ns | 17.95 to 21.32 ns, missed at tt and slow (pending) | every corner, -40 to 85 C | extracted res1 | `settle` |
-| End value against the ideal step (`settle_step_error`, own row) | at most 1% | 0.72% (worst) | every corner, -40 to 85 C | extracted res1 | `settle` |
-| Power-down release to DVALID (`wake`) | at most 2 us | 1.47 us | every corner, -40 to 85 C | extracted res1 | `wake` |
-| Bias error at DVALID (`wake_bias`) | at most 1% | 0.11% (worst) | every corner, -40 to 85 C | extracted res1 | `wake` |
-| Power-down current (`pd_current`) | at most 5 uA | 0.12 uA | fast (binding) | extracted res1 | `pd` |
-| OTA differential phase margin (`ota_pm`) | at least 60 deg | 63.8 deg (worst: res2, sampling phase, slow) | every corner | schematic with res1's extracted wiring | `ota_loop` |
-| OTA common-mode phase margin (`ota_cm_pm`) | at least 45 deg | 85.3 deg (worst) | every corner | schematic | `ota_loop` |
+LOOP_ROWS
+| First-integrator settling to 0.1% (`settling`), both configurations | at most 20 ns | 10.94 to 17.77 ns (slow, -40 C binds) | every corner, -40 to 85 C | extracted res1 | `settle`, CI |
+| End value against the ideal step (`settle_step_error`, own row) | at most 1% | 0.58% (worst) | every corner, -40 to 85 C | extracted res1 | `settle`, CI |
+| Power-down release to DVALID (`wake`) | at most 2 us | 1.4705 us | every corner, -40 to 85 C | extracted res1 | `wake`, CI |
+| Bias error at DVALID (`wake_bias`) | at most 1% | 0.17% (worst, slow, -40 C) | every corner, -40 to 85 C | extracted res1 | `wake`, CI |
+| Power-down current (`pd_current`) | at most 5 uA | 0.138 uA | fast (binding) | extracted res1 | `pd`, CI |
+| OTA differential phase margin (`ota_pm`) | at least 60 deg | 63.8 deg (worst: res2, sampling phase, slow) | every corner | schematic with res1's extracted wiring | `ota_loop`, CI |
+| OTA common-mode phase margin (`ota_cm_pm`) | at least 45 deg | 85.3 deg (worst) | every corner | schematic | `ota_loop`, CI |
 | OTA gain at the centre (`ota_gain`, own row) | at least 60 dB | 57.8 to 61.6 dB, 6 of 12 under (pending) | every corner at 1.7/1.9 V, -40/85 C | schematic | `ota_ac` |
 | OTA gain over +-0.3 V a side (`ota_gain_swing`, own row) | at least 60 dB | 46.1 to 60.1 dB, 11 of 12 under (pending) | every corner at 1.7/1.9 V, -40/85 C | schematic | `ota_ac` |
-| Bias start-up (`bias_start`) | 0.99 to 1.01 | 0.99991 to 1.00015 | every corner, -40 to 85 C | schematic | `startup` |
-| Path mismatch, input and DAC ratio (`path_ratio_err`, own row) | at most 0.2% | 0.54% worst of 20 samples, 11 over (pending) | tt, 20 samples | schematic | `path_weight` |
-| Path mismatch, input weight (`path_in_err`, own row) | at most 0.63% | 0.59% worst of 20 samples | tt, 20 samples | schematic | `path_weight` |
-| Schedule-change charge on a held capacitor (`clk_held_charge`, own row) | at most 1 fC | 1.3 to 5.8 fC (pending; 0.0003 fC with res1 schematic) | every corner | extracted res1 | `clkgen` |
-| Dead times p1 to p2 / p2 to p1 (own rows) | at least 0.3 ns | 0.43 / 0.41 ns (worst, fast) | every corner | extracted res1 | `clkgen` |
-| Peak SNR in 200 kHz (`peak_snr`) | at least 68 dB | 63.6 / 60.6 / 63.7 dB at tt / slow / fast (pending; the ideal loop gives 66.3 dB) | every corner | model | `model` |
-| Path image, mismatch run (`image`) | at most -50 dBc | -48.8 dBc worst of 20 samples, 7 over (pending) | tt, 20 samples | model | `model_mm` |
-| Path image, mean of the first 5 samples (`image_mean`, own row) | at most -50 dBc | -53.7 dBc (-52.4 over all 20) | tt, 5 samples | model | `model_mm` |
-| IM3, two tones at -12 dBFS (`im3`) | at most -72 dBc | -73.7 / -68.7 / -79.1 dBc at tt / slow / fast (pending) | every corner | model | `model` |
-| Model against transistors, noise below the tone (`model_agreement_db`) | within 2 dB | 0.09 dB (model 12.80 dB, transistors 12.71 dB) | tt | model and extracted res1 | `model`, `loop` |
+| First resonator's OTA gain at the centre (`ota1_gain`, own row) | at least 60 dB | 58.9 to 62.8 dB, 3 of 12 under (pending) | every corner at 1.7/1.9 V, -40/85 C | schematic | `ota_ac` |
+| First resonator's OTA gain over +-0.3 V a side (`ota1_gain_swing`, own row) | at least 60 dB | 46.4 to 61.2 dB, 9 of 12 under (pending) | every corner at 1.7/1.9 V, -40/85 C | schematic | `ota_ac` |
+| Bias start-up (`bias_start`) | 0.99 to 1.01 | 0.99991 to 1.00015 | every corner, -40 to 85 C | schematic | `startup`, CI |
+PATH_ROWS
+| Held charge at a schedule change (`clk_held_charge`, own row) | at most 1 fC | under 0.001 fC | every corner | res2's schematic network, extracted res1 beside it | `clkgen` |
+| Lead of the virtual-ground gates (`clk_vg_lead`, own row) | at least 0.15 ns | CLK_LEAD | every corner | extracted res1 | `clkgen` |
+| Dead times p1 to p2 / p2 to p1 (own rows) | at least 0.3 ns | CLK_DEAD | every corner | extracted res1 | `clkgen` |
+| Peak SNR in 200 kHz (`peak_snr`) | at least 68 dB | 65.15 / 66.11 / 65.37 dB at tt / slow / fast (pending, out of reach: the ideal loop gives 66.3 dB) | every corner | model | `model`, CI |
+| IM3, two tones at -12 dBFS (`im3`) | at most -72 dBc | -87.3 / -74.0 / -77.3 dBc at tt / slow / fast | every corner | model | `model`, CI |
+| Path image without mismatch (`image_nominal`, own row) | at most -50 dBc | -66.3 dBc | tt | model | `model`, CI |
+IMAGE_ROWS
 | Sequencer bench failures (`seq_bench`) | 0 | 0 of 584 checks | | RTL | `seq_tb` |
 | Sequencer unknown outputs after reset (`seq_reset`) | 0 | 0 | | RTL and kit-cell netlist | `seq_reset` |
 | Sequencer setup / hold slack, slow (`seq_setup_slow`, `seq_hold_slow`) | at least 0 | 9.30 / 0.60 ns | ss, -40 C, 1.60 V Liberty | routed | `seq_flow` |
 | Sequencer setup / hold slack, fast (`seq_setup_fast`, `seq_hold_fast`) | at least 0 | 9.77 / 0.16 ns | ff, -40 C, 1.95 V Liberty | routed | `seq_flow` |
 | Sequencer router violations (`seq_route`) | 0 | 0 | | routed | `seq_flow` |
-| Layout of `res1`: DRC, LVS | 0 errors, match | 0 errors in KLayout and Magic, match | | drawn | `signoff run signoff/res1.toml` |
-| Area and wiring of `res1` (`res1.area_um2`, `res1.wiring_fF`) | | 63977 um2, 4704 fF | | drawn | `signoff run signoff/res1.toml` |
+| Layout of `res1`: DRC, LVS | 0 errors, match | 0 errors in KLayout and Magic, match | | drawn | `signoff run signoff/res1.toml`, CI |
+| Area and wiring of `res1` (`res1.area_um2`, `res1.wiring_fF`) | | 76647 um2, 5116 fF | | drawn | `signoff run signoff/res1.toml`, CI |
 
 The stability figures are per resonator and phase in `ota_loop`'s output; at tt the smallest
 margins are 86.4 (res1 integration), 75.2 (res1 sampling), 83.2 (res2 integration) and 73.7 deg
