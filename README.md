@@ -36,7 +36,12 @@ parameters from block simulations at each corner and mismatch sample. Every miss
 
 | Figure | Limit | Value | Corner | From | Run |
 |---|---|---|---|---|---|
-LOOP_ROWS
+| Whole loop, tone level at typical (`loop_tone_tt`) | -7 to -5 dBFS | -5.97 dBFS | tt | extracted res1 | `loop` at tt, `signoff sim` |
+| Whole loop, noise 4 to 6 MHz below the tone at typical (`loop_noise_tt`) | at least 12 dB | 15.30 dB | tt | extracted res1 | `loop` at tt, `signoff sim` |
+| Whole loop, tone level (`loop_tone`) | -7 to -5 dBFS | -5.92 to -5.97 dBFS | tt, slow, fast | extracted res1 | `loop`, `signoff sim` |
+| Whole loop, noise below the tone (`loop_noise`) | at least 12 dB | 15.05 to 15.30 dB | tt, slow, fast | extracted res1 | `loop`, `signoff sim` |
+| Active power, converting (`power`) | at most 6 mW | 4.68 mW | tt | extracted res1 | `loop` at tt, `signoff sim` |
+| Model against transistors, noise below the tone (`model_agreement_db`) | within 2 dB | 3.03 dB (model 12.27 dB, transistors 15.30 dB; pending) | tt | model and extracted res1 | `model` (CI), `loop` |
 | First-integrator settling to 0.1% (`settling`), both configurations | at most 20 ns | 10.94 to 17.77 ns (slow, -40 C binds) | every corner, -40 to 85 C | extracted res1 | `settle`, CI |
 | End value against the ideal step (`settle_step_error`, own row) | at most 1% | 0.58% (worst) | every corner, -40 to 85 C | extracted res1 | `settle`, CI |
 | Power-down release to DVALID (`wake`) | at most 2 us | 1.4705 us | every corner, -40 to 85 C | extracted res1 | `wake`, CI |
@@ -49,14 +54,16 @@ LOOP_ROWS
 | First resonator's OTA gain at the centre (`ota1_gain`, own row) | at least 60 dB | 58.9 to 62.8 dB, 3 of 12 under (pending) | every corner at 1.7/1.9 V, -40/85 C | schematic | `ota_ac` |
 | First resonator's OTA gain over +-0.3 V a side (`ota1_gain_swing`, own row) | at least 60 dB | 46.4 to 61.2 dB, 9 of 12 under (pending) | every corner at 1.7/1.9 V, -40/85 C | schematic | `ota_ac` |
 | Bias start-up (`bias_start`) | 0.99 to 1.01 | 0.99991 to 1.00015 | every corner, -40 to 85 C | schematic | `startup`, CI |
-PATH_ROWS
+| Path mismatch, input and DAC ratio (`path_ratio_err`, own row) | at most 0.2% | 0.04 to 0.40% on the first 5 of 20 samples, 3 over (pending) | tt, 20 samples | schematic | `path_weight` |
+| Path mismatch, input weight (`path_in_err`, own row) | at most 0.63% | 0.04 to 0.41% on the first 10 of 20 samples | tt, 20 samples | schematic | `path_weight` |
 | Held charge at a schedule change (`clk_held_charge`, own row) | at most 1 fC | under 0.001 fC | every corner | res2's schematic network, extracted res1 beside it | `clkgen` |
-| Lead of the virtual-ground gates (`clk_vg_lead`, own row) | at least 0.15 ns | CLK_LEAD | every corner | extracted res1 | `clkgen` |
-| Dead times p1 to p2 / p2 to p1 (own rows) | at least 0.3 ns | CLK_DEAD | every corner | extracted res1 | `clkgen` |
+| Lead of the virtual-ground gates (`clk_vg_lead`, own row) | at least 0.15 ns | 0.34 / 0.40 / 0.48 ns at fast / tt / slow | every corner | extracted res1 | `clkgen` |
+| Dead times p1 to p2 / p2 to p1 (own rows) | at least 0.3 ns | 0.77 / 0.56 ns (worst, fast) | every corner | extracted res1 | `clkgen` |
 | Peak SNR in 200 kHz (`peak_snr`) | at least 68 dB | 65.15 / 66.11 / 65.37 dB at tt / slow / fast (pending, out of reach: the ideal loop gives 66.3 dB) | every corner | model | `model`, CI |
 | IM3, two tones at -12 dBFS (`im3`) | at most -72 dBc | -87.3 / -74.0 / -77.3 dBc at tt / slow / fast | every corner | model | `model`, CI |
 | Path image without mismatch (`image_nominal`, own row) | at most -50 dBc | -66.3 dBc | tt | model | `model`, CI |
-IMAGE_ROWS
+| Path image, mismatch run (`image`) | at most -50 dBc | -78.4 to -62.5 dBc on the first 12 of 20 samples (56 growth dumps; CI stopped before the rest) | tt, 20 samples | model | `model_mm`, CI |
+| Path image, mean of the first 5 samples (`image_mean`, own row) | at most -50 dBc | -69.6 dBc (56 growth dumps) | tt, 5 samples | model | `model_mm`, CI |
 | Sequencer bench failures (`seq_bench`) | 0 | 0 of 584 checks | | RTL | `seq_tb` |
 | Sequencer unknown outputs after reset (`seq_reset`) | 0 | 0 | | RTL and kit-cell netlist | `seq_reset` |
 | Sequencer setup / hold slack, slow (`seq_setup_slow`, `seq_hold_slow`) | at least 0 | 9.30 / 0.60 ns | ss, -40 C, 1.60 V Liberty | routed | `seq_flow` |
@@ -66,8 +73,9 @@ IMAGE_ROWS
 | Area and wiring of `res1` (`res1.area_um2`, `res1.wiring_fF`) | | 76647 um2, 5116 fF | | drawn | `signoff run signoff/res1.toml`, CI |
 
 The stability figures are per resonator and phase in `ota_loop`'s output; at tt the smallest
-margins are 86.4 (res1 integration), 75.2 (res1 sampling), 83.2 (res2 integration) and 73.7 deg
-(res2 sampling), and at slow 87.5, 66.8, 80.7 and 63.8 deg (fast: 86.0, 76.2, 83.4 and 75.2). The OTA's gain curve, the
+margins are 84.4 (res1 integration), 75.7 (res1 sampling), 83.2 (res2 integration) and 73.7 deg
+(res2 sampling), and at slow 87.1, 71.7, 80.7 and 63.8 deg (fast: 83.4, 76.3, 83.4 and 75.2), from
+the CI run of commit 4c6c0ce. The OTA's gain curve, the
 crossed corners (`make crossings`, `doc/corners.rst`) and the settling analysis are in
 `doc/ota.rst`, `doc/corners.rst` and `doc/failures.rst`.
 
@@ -78,20 +86,21 @@ noise figure is the median over 360 one-degree phases, counted from the power-do
 the deck's timing (release at 205 ns, RST_INT falling 26 edges later) this is 281 degrees, where
 the ideal loop puts the noise 14.1 dB below the tone. Over the 360 phases the ideal figure has a
 mean of 14.2 dB, a standard deviation of 1.9 dB, and 12.8% of phases fall below 12 dB. The
-phase is never retuned. The record is also chaotic in the simulator's tolerances: the same tt
-deck with ngspice's default trtol of 7 for its XSPICE devices (it lowers it to 1 by itself)
-took 187 instead of 427 timepoints a period and gave the same tone within 0.003 dB but 8.5 dB
-of noise below it, so the deck keeps ngspice's own choice.
+phase is never retuned. The record is also chaotic in the simulator's tolerances. ngspice lowers
+trtol from 7 to 1 for the whole deck when it holds XSPICE devices (the sequencer's d_cosim), and
+every other deck of the project runs at 7. With the present clock generator the deck at trtol 1
+did not end within 88 CPU minutes a corner, so it now sets trtol back to 7 (`doc/failures.rst`,
+"CI cost"); the comparison of both settings is `make loop_tolerance`.
 
 ![Spectrum of the whole loop at tt](doc/loop_spectrum_tt.png)
 
-The whole-loop deck holds 612 MOSFETs, with `res1` extracted. It takes 432 to 450 timepoints a
-50 ns period (`loop`'s `timepoints_per_period`), of which 324 to 338 are accepted and about 280
-fall in the 4 ns after each clock edge (`doc/clkgen.rst` has the table). In the CI run above a
-corner took 53.8 (fast), 55.5 (tt) and 59.2 (slow) CPU minutes with the other simulations
-beside it (37.6 to 41.5 in the lighter CI run of commit 0506c99), and the bench allows 120. A
-whole CI run needed 87 minutes on 8 cores, 24 of them for the planted model fault's rerun of 20
-mismatch samples, now cut to 5, and would need far more than CI's two hours on a 2-core machine.
+The spectrum plot is that of commit ae63338's circuit and has not been remade. The whole-loop
+deck holds 728 MOSFETs, with `res1` extracted. At trtol 7 it takes 201 to 209 timepoints a 50 ns
+period, of which 168 to 171 are accepted and 106 to 125 fall in the 4 ns after each clock edge.
+Run three corners side by side with ten other simulations, a corner took about 60 CPU minutes
+and 83 minutes of wall time, so the bench allows 150. The figures of the loop rows above come
+from those runs (`signoff sim` of the loop bench with the deck's trtol of 7, commit 4c6c0ce's
+circuit); the same deck at trtol 1 ran for more than 88 CPU minutes a corner without ending.
 
 ## Sign-off
 
