@@ -105,7 +105,11 @@ Simulation cost
 ---------------
 
 The figures of this section were taken on the generator before the early virtual-ground lines
-(228 MOSFETs). The loop run of the present generator is at the end of the section.
+(228 MOSFETs). With the present generator (318 MOSFETs) the whole loop holds 728 MOSFETs, and at
+ngspice's trtol of 1 it did not end within 88 CPU minutes a corner in a loaded CI run. The deck
+now sets trtol back to 7, where it takes 201 to 209 timepoints a period, 106 to 125 of them in the
+4 ns after each clock edge, and about 60 CPU minutes a corner with ten other simulations beside
+it (``signoff sim`` of the loop bench at the three corners, commit 4c6c0ce's circuit).
 
 The loop deck spends almost all its timepoints in the 4 ns after each clock edge, and they
 come from this block's edges. Two things make them expensive:
