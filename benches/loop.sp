@@ -44,7 +44,7 @@ Cdvalid DVALID 0 1p
 
 * The sequencer's XSPICE devices make ngspice lower trtol from 7 to 1 for the whole deck, which
 * more than doubles the timepoints at each clock edge. Every other deck of the project runs at 7,
-* so this one is set back to it (doc/loop_tolerance.csv compares both at the three corners).
+* so this one is set back to it (make loop_tolerance compares both at the three corners).
 .control
 set xtrtol=7
 tran 1n 16.25u

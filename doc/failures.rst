@@ -647,10 +647,14 @@ Whole loop twice as dear with the new clock generator
    reached 91 CPU minutes at tt, with the CI run beside it, before it was stopped. At that cost
    a CI run cannot end within two hours on 8 cores. ngspice lowers trtol from 7 to 1 for the
    whole deck because of the sequencer's XSPICE devices, and every other deck of the project
-   runs at 7, so the loop deck now sets it back (``set xtrtol=7``). The three corners at trtol 7
-   are in ``doc/loop_tolerance.csv`` (``make loop_tolerance`` also reruns them at trtol 1). The
-   comparison at trtol 1 on the present circuit is still to be made, because those runs did not
-   end in this landing's time.
+   runs at 7, so the loop deck now sets it back (``set xtrtol=7``). At trtol 7 the three corners
+   give tones of -5.97, -5.96 and -5.92 dBFS and 15.30, 15.22 and 15.05 dB of noise below the
+   tone (tt, slow, fast), with 201 to 209 timepoints a period and about 60 CPU minutes a corner
+   beside ten other simulations. The same comparison at trtol 1 on the present circuit is still
+   to be made (``make loop_tolerance`` runs both and writes ``doc/loop_tolerance.csv``), because
+   those runs did not end in this landing's time. On the circuit before, a review of eight tone
+   phases at tt found the noise figure 1.4 dB higher on average at trtol 7, with the same
+   spread.
 
 Mismatch samples four times dearer
    ``model_mm`` with the chopped deck took 15 to 16 CPU minutes a sample in the loaded CI run
