@@ -652,9 +652,7 @@ Whole loop twice as dear with the new clock generator
    tone (tt, slow, fast), with 201 to 209 timepoints a period and about 60 CPU minutes a corner
    beside ten other simulations. The same comparison at trtol 1 on the present circuit is still
    to be made (``make loop_tolerance`` runs both and writes ``doc/loop_tolerance.csv``), because
-   those runs did not end in this landing's time. On the circuit before, a review of eight tone
-   phases at tt found the noise figure 1.4 dB higher on average at trtol 7, with the same
-   spread.
+   those runs did not end in this landing's time.
 
 Mismatch samples four times dearer
    ``model_mm`` with the chopped deck took 15 to 16 CPU minutes a sample in the loaded CI run
