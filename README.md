@@ -94,7 +94,7 @@ did not end within 88 CPU minutes a corner, so it now sets trtol back to 7 (`doc
 
 ![Spectrum of the whole loop at tt](doc/loop_spectrum_tt.png)
 
-The spectrum plot is that of commit ae63338's circuit and has not been remade. The whole-loop
+The spectrum is that of the loop run at tt above (`benches/plot_spectrum.py` on its bits). The whole-loop
 deck holds 728 MOSFETs, with `res1` extracted. At trtol 7 it takes 201 to 209 timepoints a 50 ns
 period, of which 168 to 171 are accepted and 106 to 125 fall in the 4 ns after each clock edge.
 Run three corners side by side with ten other simulations, a corner took about 60 CPU minutes
