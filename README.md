@@ -54,8 +54,8 @@ parameters from block simulations at each corner and mismatch sample. Every miss
 | First resonator's OTA gain at the centre (`ota1_gain`, own row) | at least 60 dB | 58.9 to 62.8 dB, 3 of 12 under (pending) | every corner at 1.7/1.9 V, -40/85 C | schematic | `ota_ac` |
 | First resonator's OTA gain over +-0.3 V a side (`ota1_gain_swing`, own row) | at least 60 dB | 46.4 to 61.2 dB, 9 of 12 under (pending) | every corner at 1.7/1.9 V, -40/85 C | schematic | `ota_ac` |
 | Bias start-up (`bias_start`) | 0.99 to 1.01 | 0.99991 to 1.00015 | every corner, -40 to 85 C | schematic | `startup`, CI |
-| Path mismatch, input and DAC ratio (`path_ratio_err`, own row) | at most 0.2% | 0.04 to 0.40% on the first 5 of 20 samples, 3 over (pending) | tt, 20 samples | schematic | `path_weight` |
-| Path mismatch, input weight (`path_in_err`, own row) | at most 0.63% | 0.04 to 0.41% on the first 10 of 20 samples | tt, 20 samples | schematic | `path_weight` |
+| Path mismatch, input and DAC ratio (`path_ratio_err`, own row) | at most 0.2% | 0.007 to 0.66%, 9 of 20 over (pending) | tt, 20 samples | schematic | `path_weight`, `signoff sim` |
+| Path mismatch, input weight (`path_in_err`, own row) | at most 0.63% | 0.009 to 0.66%, 1 of 20 over (pending) | tt, 20 samples | schematic | `path_weight`, `signoff sim` |
 | Held charge at a schedule change (`clk_held_charge`, own row) | at most 1 fC | under 0.001 fC | every corner | res2's schematic network, extracted res1 beside it | `clkgen` |
 | Lead of the virtual-ground gates (`clk_vg_lead`, own row) | at least 0.15 ns | 0.34 / 0.40 / 0.48 ns at fast / tt / slow | every corner | extracted res1 | `clkgen` |
 | Dead times p1 to p2 / p2 to p1 (own rows) | at least 0.3 ns | 0.77 / 0.56 ns (worst, fast) | every corner | extracted res1 | `clkgen` |
