@@ -672,8 +672,8 @@ Layout differed from build to build
    Two builds of one commit gave GDS files that differed beyond their timestamps, and extracted
    netlists that differed in 1591 lines (coupling capacitors moved by up to a few percent), so
    every CI run simulated another chaotic record of the loop. The trunk router breaks ties in
-   the order of a Python set, and string hashing is seeded afresh in every process. ``make
-   layout`` now fixes the seed (``PYTHONHASHSEED=0``); two builds then extract the same netlist
-   to the byte, and that layout passes DRC, LVS and the planted layout fault (``signoff run
-   signoff/res1.toml --only drc,lvs,pex,faults``). The loop and model figures of this landing
-   were made on earlier, unseeded builds.
+   the order of a Python set, and string hashing is seeded afresh in every process. The router
+   now takes its nets in sorted order and breaks ties by name. Builds under different hash seeds
+   then extract the same netlist to the byte, and that layout passes DRC, LVS and the planted
+   layout fault (``signoff run signoff/res1.toml --only drc,lvs,pex,faults``). The loop and
+   model figures of this landing were made on earlier builds, before the fix.

@@ -339,7 +339,7 @@ class Wiring:
         """
         fixed, reach = dict(fixed or {}), reach or {}
         spans = {}
-        for net in set(self.tracks) | set(self.pins):
+        for net in sorted(set(self.tracks) | set(self.pins)):
             ys = [t[0] for t in self.tracks.get(net, [])] + [(p[2] + p[4]) / 2 for p in self.pins.get(net, [])]
             ys += [reach[net] + 0.5 * (1 if reach[net] < min(ys) else -1)] if net in reach else []
             spans[net] = (min(ys) - 0.5, max(ys) + 0.5)
@@ -353,7 +353,8 @@ class Wiring:
                        for tx, ts, tw in taken) \
                 and all(not (k0 - half - 0.4 < x < k1 + half + 0.4) for k0, k1 in keep_out)
 
-        for net in sorted(spans, key=lambda n: spans[n][0] - spans[n][1]):
+        # longest trunk first, ties by name, so that every build routes alike
+        for net in sorted(spans, key=lambda n: (spans[n][0] - spans[n][1], n)):
             if net in fixed:
                 continue
             xs = [x for _, x0, x1 in self.tracks.get(net, []) for x in (x0, x1)]
