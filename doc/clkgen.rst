@@ -230,10 +230,9 @@ slow   1.31 ns      0.90 ns      0.41 ns     0.29 ns         0.69 ns      0.58 n
 The lead of the integrate lines alone is 0.47, 0.58 and 0.69 ns (fast, tt, slow), so the
 top-plate lines set the row. The held charge on K0 is below 0.001 fC at every corner as well.
 
-The same bench on the extracted ``res1`` (``signoff sim build/dev/ext.toml clkgen``, where
-``build/dev/ext.toml`` is ``signoff/tatra.toml`` with the lead's row added; the layout is the
-one ``layout/res1.py`` draws with the new gate nets, not yet redrawn for them) and at the crossed
-corner ff, 1.7 V, -40 C (``signoff sim crossings/crossings.toml clkgen --corner ff_1v7_cold``):
+The same bench on the extracted ``res1`` (``signoff sim`` of the ``clkgen`` bench, before
+``res1`` was redrawn for the new gate nets) and at the crossed corner ff, 1.7 V, -40 C
+(``signoff sim crossings/crossings.toml clkgen --corner ff_1v7_cold``):
 
 =========== ============ ============ =========== =============== ============
 Corner      Dead p1-p2   Dead p2-p1   VG lead     VG lead, edges  Held on Ci2

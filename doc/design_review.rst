@@ -139,10 +139,13 @@ named by bench and corner of ``signoff run signoff/tatra.toml`` unless another c
      - Breaks CI under load
      - The clock generator's lines were reordered into single chains and its drivers made
        weaker (about 10% fewer timepoints). Half the cost comes from ngspice lowering trtol to 1
-       for the sequencer's XSPICE devices; keeping its default halves the timepoints but moved
-       the chaotic noise figure by 4 dB, so the deck keeps ngspice's choice. ``minutes`` is twice
-       the time measured under a full sign-off run, and ``res1``'s extracted fingers are merged.
-     - ``loop`` prints its MOSFETs, timepoints a period and CPU minutes (``doc/clkgen.rst``).
+       for the sequencer's XSPICE devices. With the larger clock generator of R3-1 the deck at
+       trtol 1 no longer ended within 88 CPU minutes a corner, so it now sets trtol back to 7, as
+       every other deck runs (201 to 209 timepoints a period); the comparison of both settings on
+       the present circuit is still to be run. ``minutes`` is twice the time measured under load,
+       and ``res1``'s extracted fingers are merged.
+     - ``loop`` prints its MOSFETs, timepoints a period and CPU minutes (``doc/clkgen.rst``);
+       ``make loop_tolerance``, not yet run.
    * - L5
      - One 256-point record of a chaotic loop cannot be matched by a model that is right only
        on average.
