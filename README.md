@@ -64,11 +64,11 @@ parameters from block simulations at each corner and mismatch sample. Every miss
 | Path image without mismatch (`image_nominal`, own row) | at most -50 dBc | -66.3 dBc | tt | model | `model`, CI |
 | Path image, mismatch run (`image`) | at most -50 dBc | -78.4 to -62.5 dBc on the first 12 of 20 samples (56 growth dumps; CI stopped before the rest) | tt, 20 samples | model | `model_mm`, CI |
 | Path image, mean of the first 5 samples (`image_mean`, own row) | at most -50 dBc | -69.6 dBc (56 growth dumps) | tt, 5 samples | model | `model_mm`, CI |
-| Sequencer bench failures (`seq_bench`) | 0 | 0 of 584 checks | | RTL | `seq_tb` |
-| Sequencer unknown outputs after reset (`seq_reset`) | 0 | 0 | | RTL and kit-cell netlist | `seq_reset` |
-| Sequencer setup / hold slack, slow (`seq_setup_slow`, `seq_hold_slow`) | at least 0 | 9.30 / 0.60 ns | ss, -40 C, 1.60 V Liberty | routed | `seq_flow` |
-| Sequencer setup / hold slack, fast (`seq_setup_fast`, `seq_hold_fast`) | at least 0 | 9.77 / 0.16 ns | ff, -40 C, 1.95 V Liberty | routed | `seq_flow` |
-| Sequencer router violations (`seq_route`) | 0 | 0 | | routed | `seq_flow` |
+| Sequencer bench failures (`seq_bench`) | 0 | 0 of 584 checks | | RTL | `seq_tb`, CI run of ae63338 (the sequencer has not changed since) |
+| Sequencer unknown outputs after reset (`seq_reset`) | 0 | 0 | | RTL and kit-cell netlist | `seq_reset`, CI run of ae63338 (the sequencer has not changed since) |
+| Sequencer setup / hold slack, slow (`seq_setup_slow`, `seq_hold_slow`) | at least 0 | 9.30 / 0.60 ns | ss, -40 C, 1.60 V Liberty | routed | `seq_flow`, CI run of ae63338 (the sequencer has not changed since) |
+| Sequencer setup / hold slack, fast (`seq_setup_fast`, `seq_hold_fast`) | at least 0 | 9.77 / 0.16 ns | ff, -40 C, 1.95 V Liberty | routed | `seq_flow`, CI run of ae63338 (the sequencer has not changed since) |
+| Sequencer router violations (`seq_route`) | 0 | 0 | | routed | `seq_flow`, CI run of ae63338 (the sequencer has not changed since) |
 | Layout of `res1`: DRC, LVS | 0 errors, match | 0 errors in KLayout and Magic, match | | drawn | `signoff run signoff/res1.toml`, CI |
 | Area and wiring of `res1` (`res1.area_um2`, `res1.wiring_fF`) | | 76647 um2, 5116 fF | | drawn | `signoff run signoff/res1.toml`, CI |
 
