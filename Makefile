@@ -3,7 +3,7 @@
 PYTHON ?= python3
 export PYTHON
 
-.PHONY: all setup test loop_tt phase cases clean layout crossings
+.PHONY: all setup test loop_tt phase cases clean layout layout_picture crossings
 
 all: setup gmid seq layout
 

@@ -181,7 +181,8 @@ def main():
     lib, top = build()
     os.makedirs(os.path.dirname(GDS), exist_ok=True)
     lib.write_gds(GDS)
-    subprocess.run([os.environ.get("PYTHON_EXE", "python3"), "-c", PICTURE, GDS, PNG], check=True)
+    if "--picture" in sys.argv[1:]:
+        subprocess.run([os.environ.get("PYTHON_EXE", "python3"), "-c", PICTURE, GDS, PNG], check=True)
     (x0, y0), (x1, y1) = top.bounding_box()
     print(f"res1: {x1 - x0:.1f} x {y1 - y0:.1f} um, {(x1 - x0) * (y1 - y0):.0f} um2, {GDS}")
 

@@ -121,7 +121,8 @@ writes its spectrum to `doc/loop_spectrum_tt.png`.
 | `make loop_tt` | the whole loop at typical, and its spectrum in `doc/loop_spectrum_tt.png` |
 | `make setup` | installs the Python packages that the scripts import (numpy, pytest, gdstk, matplotlib) |
 | `bash .ci/run` | installs the Python packages (numpy, pytest, gdstk, matplotlib), builds everything, runs the tests and the whole sign-off (87 minutes on 8 cores for ae63338; the present circuit costs more, see `doc/failures.rst`, "CI cost") |
-| `make layout` | draws `res1` into `build/gds/res1.gds`, writes `doc/res1_layout.png`, extracts it and merges its fingers |
+| `make layout` | draws `res1` into `build/gds/res1.gds`, extracts it and merges its fingers |
+| `make layout_picture` | draws `res1` and writes its picture, `doc/res1_layout.png` |
 | `make crossings` | runs the block benches at the crossed corners of the supply and temperature ranges and rewrites the table in `doc/corners.rst` (outside CI) |
 | `make model_corners` | the `model` bench at the three corners (block simulations, then the loop model) |
 | `make sweep` | SNR against input level at the three corners, `doc/snr_sweep.csv` and `.png` |
