@@ -31,6 +31,9 @@ Rpd pd_src pd 1k
 * short average, so this deck integrates with Gear.
 .option method=gear
 
+* KLU halves the run against the default sparse solver.
+.option klu
+
 Xtop vdda 0 vddd 0 inp inn vcm vrefp vrefn clk pd dout dvalid tatra_top
 Cl_dout dout 0 50f
 Cl_dvalid dvalid 0 50f
@@ -60,5 +63,6 @@ echo "analog_low_ua = $&analog_low_ua"
 echo "digital_low_ua = $&digital_low_ua"
 echo "analog_high_ua = $&analog_high_ua"
 echo "digital_high_ua = $&digital_high_ua"
+rusage all
 .endc
 .end
