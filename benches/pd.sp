@@ -63,6 +63,8 @@ echo "analog_low_ua = $&analog_low_ua"
 echo "digital_low_ua = $&digital_low_ua"
 echo "analog_high_ua = $&analog_high_ua"
 echo "digital_high_ua = $&digital_high_ua"
+
+* CPU time for the post script
 rusage all
 .endc
 .end

@@ -1,5 +1,7 @@
 * wake: power-down release to data-valid, and the bias error at data-valid
 .include $ROOT/cells/tatra_top.spice
+* The sequencer stays as kit cells, because no other deck runs its transistors through power-up
+* with PD held high.
 .include $ROOT/build/seq/seq_hd.spice
 
 * supplies
@@ -35,8 +37,14 @@ Xtop vdda 0 vddd 0 inp inn vcm vrefp vrefn clk pd dout dvalid tatra_top
 Cl_dout dout 0 50f
 Cl_dvalid dvalid 0 50f
 
+* KLU halves the run against the default sparse solver. Bypass skips devices whose terminals
+* have not moved and takes another fifth off.
+.option klu bypass=1
+
 .control
-let tstop = 2.4u
+* DVALID rises 29 clocks after the release, at 1.68 us, and the bias lines stop moving about two
+* periods later. The run ends six periods after DVALID, which leaves the final window settled.
+let tstop = 2u
 let period = 50n
 save v(vddd_src) v(pd) v(dvalid) i(vprobe_a) v(vdda) v(xtop.vbn) v(xtop.vbp)
 tran 1n $&tstop
@@ -53,6 +61,7 @@ let wake_us = (t_valid - t_release) / 1u
 let t_from = t_valid - period
 let t_last = t_valid + floor((tstop - 1n - t_valid) / period) * period
 let t_first = t_last - period
+let settled_periods = floor((t_last - t_valid) / period + 0.5)
 
 * bias error from the analog supply current
 * The VDDA current is the two OTA tails, their CMFB and the bias generator, so its average over a
@@ -75,7 +84,13 @@ let vbn_error_mv = abs(vbn_valid - vbn_final) / 1m
 let vbp_error_mv = abs(vsgp_valid - vsgp_final) / 1m
 
 echo "wake_us = $&wake_us"
-echo "bias_error_pct = $&bias_error_pct"
+* A DVALID later than 1.8 us leaves fewer than four periods to settle, so the bias figure is
+* left out and its row fails for want of it. Lengthen the run if the wake count grows.
+if settled_periods ge 4
+  echo "bias_error_pct = $&bias_error_pct"
+else
+  echo "wake: only $&settled_periods periods after DVALID, too few for a final bias value"
+end
 echo "ia_valid_ma = $&ia_valid_ma"
 echo "ia_final_ma = $&ia_final_ma"
 echo "vbn_error_mv = $&vbn_error_mv"
@@ -84,5 +99,8 @@ echo "vbp_error_mv = $&vbp_error_mv"
 * waveform for the datasheet's plot
 set wr_singlescale
 wrdata wake_wave.txt v(pd) v(dvalid) i(vprobe_a) v(xtop.vbn)
+
+* CPU time for the post script
+rusage all
 .endc
 .end

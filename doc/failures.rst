@@ -677,3 +677,43 @@ Layout differed from build to build
    then extract the same netlist to the byte, and that layout passes DRC, LVS and the planted
    layout fault (``signoff run signoff/res1.toml --only drc,lvs,pex,faults``). The loop and
    model figures of this landing were made on earlier builds, before the fix.
+
+Wake-up deck three times dearer than its figures need
+   ``wake`` simulates the whole macro with the sequencer as kit cells (about 1330 MOSFETs), and
+   ran for 2.4 us with ngspice's default sparse solver: 18.4 CPU minutes at tt, 27 C on its own
+   (``signoff sim signoff/tatra.toml wake --corner tt --at temp=27``), and nine such runs in
+   every CI run. With ``.option klu`` the same run took 8.7 minutes of analysis, with 7450
+   accepted timepoints against 7447 and every figure equal to the printed digit. Device bypass takes another fifth off.
+   It moves the VDDA current averages by 0.14% at tt and 0.2% at slow, equally in both windows,
+   so the bias error moves by less than its own scatter from one period to the next.
+
+   DVALID rises 29 clocks after the release, at 1.6755 us at tt and at slow, -40 C. From the
+   third period after it, the per-period VDDA current at slow scatters between 0.07% and 0.16%
+   from its value at DVALID with no trend, and VBN and the source-gate voltage on VBP stay within
+   0.15 mV (a 1% change of the OTA current is about 1.1 mV). The run now ends at 2.0 us, six
+   periods after DVALID, and costs 6.1 CPU minutes at tt, 6.3 at slow and 6.4 at fast, 85 C.
+   The figures:
+
+   ========================  ==============  ==============  ===============  ===============
+   run                       tt wake (us)    tt bias (%)     slow wake (us)   slow bias (%)
+   ========================  ==============  ==============  ===============  ===============
+   2.4 us, default solver    1.4704          0.025           not run          not run
+   2.4 us, KLU               1.4704          0.025           1.4705           0.170
+   2.4 us, KLU and bypass    1.4704          0.025           1.4705           0.157
+   2.0 us, KLU and bypass    1.4704          0.013           1.4705           0.168
+   ========================  ==============  ==============  ===============  ===============
+
+   Averaged from the written waveform of the 2.4 us run with bypass at slow, the windows ending
+   3 to 14 periods after DVALID give 0.07% to 0.16%, and the one ending six periods after it,
+   which the 2.0 us run takes as final, gives 0.16%, at the top of that band. A DVALID
+   later than 1.8 us would leave fewer than four periods, and the deck then prints no bias
+   error, so ``wake_bias`` fails instead of comparing a window with itself. A DVALID after
+   2.0 us fails both rows through the failed measure. Note that a sequencer with a longer wake
+   count (1.6 to 2 us, still inside the specification's limit) would fail this way, so the run
+   must grow with the count.
+
+``pd`` with KLU
+   ``pd`` took 1.7 CPU minutes at tt, 0.4 of them reading the netlist. With KLU it takes 1.1 at
+   tt, 1.06 at slow and 0.9 at fast, and ``ipd_ua`` reads 0.009144 uA at tt against 0.009163
+   before. A 50 ns step took it down by another 11 s and moved ``ipd_ua`` by 0.8%, so the 10 ns
+   step stays.
