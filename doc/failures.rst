@@ -717,3 +717,18 @@ Wake-up deck three times dearer than its figures need
    tt, 1.06 at slow and 0.9 at fast, and ``ipd_ua`` reads 0.009144 uA at tt against 0.009163
    before. A 50 ns step took it down by another 11 s and moved ``ipd_ua`` by 0.8%, so the 10 ns
    step stays.
+
+Whole loop with KLU and device bypass
+   A 45-period cut of the loop deck at tt (res1 extracted, 728 MOSFETs, trtol 7) took 460 s with
+   ngspice's default sparse solver, 430 s with ``bypass=1``, 246 s with ``klu`` and 213 s with
+   both, with the same 8,750 timepoints and 37,700 iterations in every case. Matrix factoring
+   went from 153 s to 33 s, and bypass took the device loading from 181 s to 149 s. The deck now
+   sets ``.option klu bypass=1``. The three corners then ran in 29.3 (tt), 30.8 (slow) and 29.0
+   (fast) CPU minutes with five to seven other simulations beside them, against about 60 before,
+   and gave tones of -5.97, -5.96 and -5.93 dBFS, noise below the tone of 13.73, 13.05 and
+   14.59 dB and 4.69 mW at tt (``signoff sim`` of the loop bench at each corner, commit
+   e00d797). The noise figures moved from 15.30, 15.22 and 15.05 dB with the old solver: the
+   record is chaotic in the last digits of the solution, and the moves stay within the 1.6 to
+   2.1 dB spread that one 256-point record shows over tone phases. Gear integration on the same
+   cut took 13,800 timepoints and 353 s, and a 2 ns largest step 7,960 timepoints and 211 s,
+   so neither was taken. The aim of 20 CPU minutes a corner is not met.
