@@ -8,6 +8,7 @@ because its cells are listed), then run in batch mode.
 import os
 import pathlib
 import re
+import resource
 import subprocess
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -16,6 +17,11 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf|-i
 
 class SpiceError(RuntimeError):
     pass
+
+
+def children_cpu_s():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def corner_files():
@@ -47,6 +53,7 @@ def run(body, name, workdir, header, netlist, params=None, timeout_s=1800):
     deck = workdir / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n" + rest.replace("$ROOT", str(ROOT)))
     log = workdir / f"{name}.log"
+    before = children_cpu_s()
     try:
         result = subprocess.run(
             ["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True, timeout=timeout_s
@@ -54,6 +61,7 @@ def run(body, name, workdir, header, netlist, params=None, timeout_s=1800):
     except subprocess.TimeoutExpired as error:
         raise SpiceError(f"{deck}: no result within {timeout_s} s") from error
     log.write_text(result.stdout + result.stderr)
+    print(f"{name}.sp: {children_cpu_s() - before:.1f} CPU s")
     # ngspice reports a failed gmin step and then goes on to source stepping; only a failure
     # that ends the analysis counts.
     errors = [line for line in (result.stdout + result.stderr).splitlines()

@@ -109,5 +109,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 wrdata chopped_wave.txt v1 x p1e p1 da db
+rusage all
 .endc
 .end

@@ -113,5 +113,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 wrdata coef_wave.txt v1 v2 cm1 cm2 x p1e p1 strb da db
+rusage all
 .endc
 .end

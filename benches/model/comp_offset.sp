@@ -93,5 +93,6 @@ echo "comp_search_span_v = $&span"
 echo "comp_resolution_v = $&resolution"
 echo "comp_preset_errors = $&preset_errors"
 echo "comp_unresolved = $&unresolved"
+rusage all
 .endc
 .end

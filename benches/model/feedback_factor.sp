@@ -62,5 +62,6 @@ while k < 3
   echo "r2_beta_$index = $&b2"
   let k = k + 1
 end
+rusage all
 .endc
 .end

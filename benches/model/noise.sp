@@ -112,5 +112,6 @@ noise v(op2,on2) vdrive dec 20 1e6 1e10
 setplot noise2
 let total2 = onoise_total
 echo "r2_ota_noise_v = $&total2"
+rusage all
 .endc
 .end

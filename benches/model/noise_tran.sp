@@ -121,5 +121,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 wrdata noise_wave.txt quiet noisy p1 win
+rusage all
 .endc
 .end

@@ -61,5 +61,6 @@ while k < count
   destroy
   let k = k + 1
 end
+rusage all
 .endc
 .end

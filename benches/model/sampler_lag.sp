@@ -84,5 +84,6 @@ while k < count
   echo "ron_bn_$index = $&rn"
   let k = k + 1
 end
+rusage all
 .endc
 .end
