@@ -76,7 +76,8 @@ def block_parameters(workdir, header, netlist, mismatch=False):
             measured[f"coef_r1_{name}"] = measured[f"r1_{name}"]
             measured[f"r1_{name}"] = chop[name]
         measured.update({f"chop_{name}": value for name, value in chop.items()})
-    measured.update(block_figures.ota(workdir, header, netlist))
+    divider = block_figures.divider(workdir, header, netlist)
+    measured.update(block_figures.ota(workdir, header, netlist, divider))
     measured.update(block_figures.comparator(workdir, header, netlist))
     measured.update(block_figures.sampler(workdir, header, netlist))
 
@@ -85,7 +86,7 @@ def block_parameters(workdir, header, netlist, mismatch=False):
     if mismatch:
         measured.update({"r1_noise_v": 0.0, "r2_noise_v": 0.0})
     else:
-        measured.update(block_figures.noise(workdir, header, netlist))
+        measured.update(block_figures.noise(workdir, header, netlist, divider))
     seed = os.environ.get("SIGNOFF_SEED") or "1"
     values, extras = model_values(measured, int(seed))
     params.write(workdir / "params.txt", values, f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, seed {seed}")

@@ -291,7 +291,12 @@ def switched_capacitor_noise_v(kelvin, input_f, feedback_f):
 
 # blocks
 
-def ota(workdir, header, netlist):
+def divider(workdir, header, netlist):
+    """Figures of feedback_factor.sp, which ota() and noise() both read."""
+    return spice.run("feedback_factor.sp", "feedback_factor", pathlib.Path(workdir), header, netlist)
+
+
+def ota(workdir, header, netlist, divider_figures=None):
     """OTA gain curve and swing, and each resonator's feedback factor while integrating.
 
     The curve comes from the OTA schematic (ota_curve.sp) and serves both resonators, although
@@ -303,14 +308,15 @@ def ota(workdir, header, netlist):
     workdir = pathlib.Path(workdir)
     curve = gain_curve(*(series(spice.run("ota_curve.sp", "ota_curve", workdir, header, netlist), name)
                          for name in ("ota_vod", "ota_gain_db")))
-    divider = spice.run("feedback_factor.sp", "feedback_factor", workdir, header, netlist)
-    mim = figure(divider, "mim_ca_ff_per_um2"), figure(divider, "mim_dw_um")
+    if divider_figures is None:
+        divider_figures = divider(workdir, header, netlist)
+    mim = figure(divider_figures, "mim_ca_ff_per_um2"), figure(divider_figures, "mim_dw_um")
     text = read_netlist(netlist)
     values = {"ota_a_edge_pos_db": curve["a_edge_pos_db"], "ota_a_edge_neg_db": curve["a_edge_neg_db"],
               "ota_clip_pos_v": curve["clip_pos_v"], "ota_clip_neg_v": curve["clip_neg_v"]}
     for stage, resonator in (("r1", "res1"), ("r2", "res2")):
         inputs, rotating = network_capacitors(text, resonator, *mim)
-        beta = feedback_factor(divider, stage)
+        beta = feedback_factor(divider_figures, stage)
         values.update({f"{stage}_a0_db": curve["a0_db"], f"{stage}_a_edge_db": curve["a_edge_db"],
                        f"{stage}_edge_v": EDGE_V, f"{stage}_clip_v": curve["clip_v"], f"{stage}_beta": beta})
         # the dumped capacitor equals the integrating one; path A's input capacitor is on the node
@@ -401,7 +407,7 @@ def stored_noise_v(wave, periods=NOISE_PERIODS):
     return float(np.sqrt(np.mean(share ** 2)))
 
 
-def noise(workdir, header, netlist):
+def noise(workdir, header, netlist, divider_figures=None):
     """Estimated rms differential noise that each integration leaves in each resonator's state.
 
     This is an estimate. It adds the kT/C of the sampled, dumped and reset capacitors
@@ -412,14 +418,15 @@ def noise(workdir, header, netlist):
     OTA noise, integrated over 1 MHz to 10 GHz in the same .noise run, is scaled by the share that
     stays in the first one."""
     workdir = pathlib.Path(workdir)
-    divider = spice.run("feedback_factor.sp", "feedback_factor", workdir, header, netlist)
-    mim = figure(divider, "mim_ca_ff_per_um2"), figure(divider, "mim_dw_um")
+    if divider_figures is None:
+        divider_figures = divider(workdir, header, netlist)
+    mim = figure(divider_figures, "mim_ca_ff_per_um2"), figure(divider_figures, "mim_dw_um")
     text = read_netlist(netlist)
     loads = output_loads(text, *mim)
     networks, params, betas = {}, {}, {}
     for stage, resonator, load in (("r1", "res1", loads[0]), ("r2", "res2", loads[1])):
         inputs, rotating = network_capacitors(text, resonator, *mim)
-        beta = feedback_factor(divider, stage)
+        beta = feedback_factor(divider_figures, stage)
         betas[stage] = beta
         networks[stage] = (float(np.mean(list(inputs.values()))), rotating)
         params.update({f"{stage}_cf": f"{rotating:.6e}", f"{stage}_cin": f"{rotating * (1 / beta - 1):.6e}",

@@ -476,6 +476,19 @@ def test_noise_block(monkeypatch, tmp_path):
     assert values["r1_noise_v"] == pytest.approx(math.hypot(switched, stays))
 
 
+def test_noise_block_reads_a_given_divider(monkeypatch, tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(netlist_text())
+    answers = noise_answers()
+    divider = answers.pop("feedback_factor.sp")
+    calls = []
+    monkeypatch.setattr(block_figures.spice, "run", noise_run(answers, calls, SHARES))
+    given = block_figures.noise(tmp_path, tmp_path / "header.spice", netlist, divider)
+    assert [call[0] for call in calls] == ["noise.sp", "noise_tran.sp"]
+    monkeypatch.setattr(block_figures.spice, "run", noise_run(noise_answers(), [], SHARES))
+    assert given == block_figures.noise(tmp_path, tmp_path / "header.spice", netlist)
+
+
 @pytest.mark.parametrize("options, message", [({"window_at_read": 1.0}, "window"),
                                               ({"quiet_equals_noisy": True}, "equals")])
 def test_noise_block_with_bad_transient_fails(monkeypatch, tmp_path, options, message):
