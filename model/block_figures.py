@@ -306,8 +306,8 @@ def ota(workdir, header, netlist, divider_figures=None):
     the integration phase (feedback_factor.sp). Cpar, everything on the virtual ground besides the
     three MIM capacitors, is reported as well."""
     workdir = pathlib.Path(workdir)
-    curve = gain_curve(*(series(spice.run("ota_curve.sp", "ota_curve", workdir, header, netlist), name)
-                         for name in ("ota_vod", "ota_gain_db")))
+    sweep = spice.run("ota_curve.sp", "ota_curve", workdir, header, netlist)
+    curve = gain_curve(series(sweep, "ota_vod"), series(sweep, "ota_gain_db"))
     if divider_figures is None:
         divider_figures = divider(workdir, header, netlist)
     mim = figure(divider_figures, "mim_ca_ff_per_um2"), figure(divider_figures, "mim_dw_um")

@@ -230,6 +230,7 @@ def test_ota_block(monkeypatch, tmp_path):
     monkeypatch.setattr(block_figures.spice, "run",
                         fake_run({"ota_curve.sp": curve, "feedback_factor.sp": divider}, calls))
     values = block_figures.ota(tmp_path, tmp_path / "header.spice", netlist)
+    assert [call[0] for call in calls] == ["ota_curve.sp", "feedback_factor.sp"]
     assert values["r1_a0_db"] == values["r2_a0_db"] == pytest.approx(60.0)
     assert values["r1_clip_v"] == pytest.approx(1.2, abs=1e-6)
     assert values["r1_edge_v"] == 0.6
