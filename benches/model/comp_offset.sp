@@ -41,10 +41,6 @@ Cdbb dbb 0 50f
 * tolerances the thresholds came within two bisection steps of a run with 20 ps steps.
 .option reltol=1e-4 trtol=1
 
-* KLU takes about half the time of the default solver on the same timepoints (it breaks .noise,
-* so it is set here and not in signoff's options)
-.option klu
-
 .control
 set num_threads=1
 let span = 50m

@@ -108,10 +108,6 @@ Shnc xotan.cmfb vbn hold 0 hold
 .nodeset v(p1)=0 v(p1b)={vdd} v(p2)={vdd} v(p2b)=0
 .option itl1=1000
 
-* KLU takes about half the time of the default solver on the same timepoints (it breaks .noise,
-* so it is set here and not in signoff's options)
-.option klu
-
 .tran {noise_step_s} {tend}
 .control
 set num_threads=1
