@@ -677,3 +677,17 @@ Layout differed from build to build
    then extract the same netlist to the byte, and that layout passes DRC, LVS and the planted
    layout fault (``signoff run signoff/res1.toml --only drc,lvs,pex,faults``). The loop and
    model figures of this landing were made on earlier builds, before the fix.
+
+KLU in the noise transient and the comparator deck
+   ``.option klu`` halves ``coef.sp`` and ``chopped.sp`` (about 190 and 325 CPU seconds against
+   310 and 550 at tt with the same timepoints, development runs ``build/dev/base_mm`` and
+   ``build/dev/klu_mm``), but it did not work in the two other transient decks of the model bench.
+   ``noise_tran.sp`` stopped at 0.13 ns, the first step of its random sources, with a time step
+   too small on a rotating capacitor's gate (``xnetq.k0n_g``), and ``comp_offset.sp`` took six
+   times the Newton iterations (97 CPU seconds against 17, development run ``build/dev/klu_tt``).
+   Both decks keep ngspice's default solver.
+
+OTA curve and divider decks ran twice
+   The model bench ran ``ota_curve.sp`` twice, because the gain curve read its two series through
+   a generator that started the deck once for each, and ``feedback_factor.sp`` twice, once for
+   the OTA figures and once for the noise figures. Each now runs once a bench run.

@@ -213,3 +213,100 @@ The peak SNR falls short of the specification's 68 dB for two reasons. The ideal
 only 66.3 dB on the same sweep, and the OTA's sampled noise costs 2 to 3 dB more. The slow
 corner loses another 3 dB, and IM3 misses there, because both resonators dump more than their
 state and carry part of the other path's state (``doc/failures.rst``).
+
+Cost
+----
+
+Most of the model benches' CPU time goes into three transients: ``coef.sp`` (32 dumps) and
+``chopped.sp`` (54 dumps) of both resonators with the clock generator, and ``noise_tran.sp``
+(22 periods of two copies of the first resonator). The two resonator decks use ngspice's KLU
+solver, which takes the same timepoints in about 60% of the time. ``noise_tran.sp`` and
+``comp_offset.sp`` keep the default solver (Design failures, section "KLU in the noise
+transient and the comparator deck"), and ``noise.sp`` must never get KLU, which breaks
+``.noise``. ``feedback_factor.sp`` and ``ota_curve.sp`` run once a bench run.
+
+The resonator decks take 2 ns as their largest step. In ``coef.sp`` at tt, 517 of the 5415
+timepoints are at that step and cover 61% of the record, and the rest follow the clock edges
+with a median step of 80 ps. A run of ``coef.sp`` with a largest step of 10 ns (mismatch
+sample 2, ``build/dev/tstep``) took 4.5% fewer timepoints and 1.6% less time, and moved the
+offsets by 0.1% and the weights by up to 0.02%, more than KLU did, so the decks keep 2 ns.
+``noise_tran.sp`` never reaches its largest step of 0.4 ns, because each of its random sources'
+steps is a breakpoint.
+
+A mismatch sample leaves out only the two noise decks. The image comes from the differences
+between path A and path B: the input and DAC weights of the first resonator (``chopped.sp``) and
+of the second (``coef.sp``), and each path's sampler lag (``sampler_lag.sp``). The OTA curve,
+the feedback factors and the comparator do not put a tone at the image frequency, but the model
+takes every parameter from a deck, and those three decks cost about 25 CPU seconds a sample.
+
+CPU seconds of each deck at tt, development runs beside up to eight other simulations of the
+project (load average 7 to 9 on 8 cores). The model runs of ``model`` are Icarus, the rest
+ngspice. Before is ``build/dev/base_tt`` and ``build/dev/base_mm``, after is
+``build/dev/klu_tt2`` and ``build/dev/klu_mm`` (mismatch samples 1, 2 and 3).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - ``model`` before
+     - ``model`` after
+     - ``model_mm`` before
+     - ``model_mm`` after
+   * - ``coef.sp``
+     - 326
+     - 196
+     - 289, 330, 314
+     - 195, 187, 185
+   * - ``chopped.sp``
+     -
+     -
+     - 526, 571, 564
+     - 329, 322, 312
+   * - ``ota_curve.sp``
+     - 2.8 + 2.5
+     - 1.9
+     - 3.3 + 3.2, 3.2 + 2.9, 2.9 + 2.7
+     - 3.0, 3.1, 2.8
+   * - ``feedback_factor.sp``
+     - 2.3 + 2.2
+     - 2.4
+     - 2.1, 2.7, 2.0
+     - 2.1, 2.5, 2.1
+   * - ``comp_offset.sp``
+     - 17.1
+     - 16.8
+     - 18.6, 17.6, 18.4
+     - 17.2, 18.5, 19.1
+   * - ``sampler_lag.sp``
+     - 2.2
+     - 2.6
+     - 2.7, 2.0, 3.2
+     - 3.0, 2.3, 3.7
+   * - ``noise.sp``
+     - 1.3
+     - 0.9
+     -
+     -
+   * - ``noise_tran.sp``
+     - 436
+     - 420
+     -
+     -
+   * - Model runs
+     - 211
+     - 221
+     - about 12
+     - about 12
+   * - Whole bench (``cpu_minutes``)
+     - 16.75 min
+     - 14.37 min
+     - 14.24, 15.71, 15.31 min
+     - 9.30, 9.14, 8.94 min
+
+On the mismatch samples the chopped path weights moved by at most 0.004% (``r1_dac_b`` of
+sample 3), against the deck's resolution of 0.073%, and the path ratio by at most 0.0042
+points. The coefficient fit's parameters at tt moved by less than one standard error of that
+fit (the largest, 0.7 of one, is ``r2_dump``). Images of -64.34, -80.31 and -69.74 dBc became
+-64.11, -82.42 and -68.05 dBc, and ``image_nominal_dbc`` went from -65.42 to -66.64 dBc. Below
+about -69 dBc an image is under the chopped deck's own resolution, and the loop model, like the
+transistor loop, turns any change of its parameters into another chaotic record.
