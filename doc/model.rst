@@ -310,3 +310,11 @@ fit (the largest, 0.7 of one, is ``r2_dump``). Images of -64.34, -80.31 and -69.
 -64.11, -82.42 and -68.05 dBc, and ``image_nominal_dbc`` went from -65.42 to -66.64 dBc. Below
 about -69 dBc an image is under the chopped deck's own resolution, and the loop model, like the
 transistor loop, turns any change of its parameters into another chaotic record.
+
+At tt KLU moved ``noise_below_tone_db`` from 12.27 to 11.87 dB, ``im3_dbc`` from -79.09 to
+-77.33 dBc, ``peak_snr_db`` from 65.56 to 65.41 dB and ``image_nominal_dbc`` from -65.42 to
+-66.64 dBc. Moving only ``r1_carry`` of the run before by -4.6e-5, a thirtieth of its fit's
+standard error, gives 14.80 dB, -77.16 dBc and -64.99 dBc on the same model runs
+(``build/dev/sensitivity``), so these figures move by more than that on any change below the
+fit's resolution. With the planted fault ``p2p2_dac_b_from_a`` and KLU, ``image_nominal_dbc`` is
+-28.72 dBc (``build/dev/fault_tt``), and the row is missed as before.
