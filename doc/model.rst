@@ -317,4 +317,4 @@ At tt KLU moved ``noise_below_tone_db`` from 12.27 to 11.87 dB, ``im3_dbc`` from
 standard error, gives 14.80 dB, -77.16 dBc and -64.99 dBc on the same model runs
 (``build/dev/sensitivity``), so these figures move by more than that on any change below the
 fit's resolution. With the planted fault ``p2p2_dac_b_from_a`` and KLU, ``image_nominal_dbc`` is
--28.72 dBc (``build/dev/fault_tt``), and the row is missed as before.
+-28.72 dBc (``build/dev/fault_tt``), and the row is missed.
