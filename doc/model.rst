@@ -229,7 +229,9 @@ The resonator decks take 2 ns as their largest step. In ``coef.sp`` at tt, 517 o
 timepoints are at that step and cover 61% of the record, and the rest follow the clock edges
 with a median step of 80 ps. A run of ``coef.sp`` with a largest step of 10 ns (mismatch
 sample 2, ``build/dev/tstep``) took 4.5% fewer timepoints and 1.6% less time, and moved the
-offsets by 0.1% and the weights by up to 0.02%, more than KLU did, so the decks keep 2 ns.
+offsets by 0.1% and the weights by up to 0.02%. ``chopped.sp`` with 10 ns took 2.5% less time
+and moved the path weights by up to 0.028%, within its resolution but far more than KLU did.
+Both decks keep 2 ns.
 ``noise_tran.sp`` never reaches its largest step of 0.4 ns, because each of its random sources'
 steps is a breakpoint.
 
