@@ -732,3 +732,17 @@ Whole loop with KLU and device bypass
    2.1 dB spread that one 256-point record shows over tone phases. Gear integration on the same
    cut took 13,800 timepoints and 353 s, and a 2 ns largest step 7,960 timepoints and 211 s,
    so neither was taken. The aim of 20 CPU minutes a corner is not met.
+
+KLU in the noise transient and the comparator deck
+   ``.option klu`` halves ``coef.sp`` and ``chopped.sp`` (about 190 and 325 CPU seconds against
+   310 and 550 at tt with the same timepoints, development runs ``build/dev/base_mm`` and
+   ``build/dev/klu_mm``), but it did not work in the two other transient decks of the model bench.
+   ``noise_tran.sp`` stopped at 0.13 ns, the first step of its random sources, with a time step
+   too small on a rotating capacitor's gate (``xnetq.k0n_g``), and ``comp_offset.sp`` took six
+   times the Newton iterations (97 CPU seconds against 17, development run ``build/dev/klu_tt``).
+   Both decks keep ngspice's default solver.
+
+OTA curve and divider decks ran twice
+   The model bench ran ``ota_curve.sp`` twice, because the gain curve read its two series through
+   a generator that started the deck once for each, and ``feedback_factor.sp`` twice, once for
+   the OTA figures and once for the noise figures. Each now runs once a bench run.

@@ -230,6 +230,7 @@ def test_ota_block(monkeypatch, tmp_path):
     monkeypatch.setattr(block_figures.spice, "run",
                         fake_run({"ota_curve.sp": curve, "feedback_factor.sp": divider}, calls))
     values = block_figures.ota(tmp_path, tmp_path / "header.spice", netlist)
+    assert [call[0] for call in calls] == ["ota_curve.sp", "feedback_factor.sp"]
     assert values["r1_a0_db"] == values["r2_a0_db"] == pytest.approx(60.0)
     assert values["r1_clip_v"] == pytest.approx(1.2, abs=1e-6)
     assert values["r1_edge_v"] == 0.6
@@ -474,6 +475,19 @@ def test_noise_block(monkeypatch, tmp_path):
     switched = block_figures.switched_capacitor_noise_v(300.0, (0.41e-12 + 3 * 0.4e-12) / 4, 1.6e-12)
     assert values["r1_ktc_noise_v"] == pytest.approx(switched)
     assert values["r1_noise_v"] == pytest.approx(math.hypot(switched, stays))
+
+
+def test_noise_block_reads_a_given_divider(monkeypatch, tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(netlist_text())
+    answers = noise_answers()
+    divider = answers.pop("feedback_factor.sp")
+    calls = []
+    monkeypatch.setattr(block_figures.spice, "run", noise_run(answers, calls, SHARES))
+    given = block_figures.noise(tmp_path, tmp_path / "header.spice", netlist, divider)
+    assert [call[0] for call in calls] == ["noise.sp", "noise_tran.sp"]
+    monkeypatch.setattr(block_figures.spice, "run", noise_run(noise_answers(), [], SHARES))
+    assert given == block_figures.noise(tmp_path, tmp_path / "header.spice", netlist)
 
 
 @pytest.mark.parametrize("options, message", [({"window_at_read": 1.0}, "window"),
