@@ -24,11 +24,12 @@ def run_folders(root):
 
 def bench_name(root, folder):
     parts = folder.relative_to(root).parts
+    if "spec" not in parts or parts.index("spec") + 1 >= len(parts):
+        return None
+    bench = parts[parts.index("spec") + 1]
     if "faults" in parts:
-        return "fault " + parts[parts.index("faults") + 1]
-    if "spec" in parts and parts.index("spec") + 1 < len(parts):
-        return parts[parts.index("spec") + 1]
-    return None
+        return f"{bench} (fault {parts[parts.index('faults') + 1]})"
+    return bench
 
 
 def cost(folder, marker):
