@@ -2,44 +2,12 @@
 
 .include $ROOT/cells/res2.spice
 
-.param tper=50n t0=205.4n tr=0.2n
+* Reset and schedule move 0.4 ns after each rising CLK edge, as a flop's output would. t0
+* holds that delay (period 0 starts at the 205 ns edge), so tdl is zero.
+.param tper=50n t0=205.4n tr=0.2n tdl=0
 
-* supplies, references and bias
-Vdda vdda 0 {vdd}
-Vddd vddd 0 {vdd}
-Vrp vrp_s 0 1.3
-Rrp vrp_s vrefp 5
-Crp vrefp 0 1n
-Vrn vrn_s 0 0.5
-Rrn vrn_s vrefn 5
-Crn vrefn 0 1n
-Vcm vcm_s 0 0.9
-Rcm vcm_s vcm 5
-Ccm vcm 0 1n
-Vpd pd 0 0
-Xbias vdda 0 pd vbn vbnc vbpc vbp bias
-
-* clock, reset and schedule
-* The schedule and reset move 0.4 ns after each rising CLK edge, as a flop's output would.
-Vclk clk_s 0 pulse(0 {vdd} 5n {tr} {tr} {tper/2-tr} {tper})
-Rclk clk_s clk 50
-Vrst rst_s 0 pwl(0 {vdd} {t0} {vdd} {t0+tr} 0)
-Vs0 s0_s 0 pulse({vdd} 0 {t0+tper} {tr} {tr} {5*tper-tr} {6*tper})
-Vs1 s1_s 0 pulse(0 {vdd} {t0+tper} {tr} {tr} {tper-tr} {6*tper})
-Vs2 s2_s 0 pulse(0 {vdd} {t0+2*tper} {tr} {tr} {tper-tr} {6*tper})
-Vs3 s3_s 0 pulse(0 {vdd} {t0+3*tper} {tr} {tr} {tper-tr} {6*tper})
-Vs4 s4_s 0 pulse(0 {vdd} {t0+4*tper} {tr} {tr} {tper-tr} {6*tper})
-Vs5 s5_s 0 pulse(0 {vdd} {t0+5*tper} {tr} {tr} {tper-tr} {6*tper})
-Rrst rst_s rst 500
-Rs0 s0_s s0 500
-Rs1 s1_s s1 500
-Rs2 s2_s s2 500
-Rs3 s3_s s3 500
-Rs4 s4_s s4 500
-Rs5 s5_s s5 500
-Xclk vddd 0 clk rst s0 s1 s2 s3 s4 s5 p1 p1b p2 p2b strb la lb
-+ p1e p1eb sa sab sb sbb ta tab tb tbb ga gab gb gbb dpa dpab dpb dpbb
-+ i0e i0eb i1e i1eb i2e i2eb i0 i0b i1 i1b i2 i2b u0 u0b u1 u1b u2 u2b rs clkgen
+* supplies, bias, clock generator and its schedule
+.include $ROOT/benches/clocked_fixture.spice
 
 * The resonator idles at full scale matched by the DAC (x = +0.8 V, both bits high), where each
 * dump moves almost no charge. Each path then gets two short bursts: two dumps with x = -0.8 V
