@@ -37,8 +37,9 @@ Xr2 vdda 0 o1p o1n o2p o2n vrefp vrefn vcm vbn vbnc vbpc vbp p1 p1b p2 p2b
 Cl2p o2p 0 20f
 Cl2n o2n 0 20f
 
+* Keep the 0.1 ns step: at 0.3 or 1 ns the dead time from p1 to p2 read 0.05 ns longer.
 .tran 0.1n {t0+7*tper}
-.option maxstep=0.05n
+.option klu
 .control
 save vddd p1 p1b p2 p2b strb la lb p1e p1eb sa sab sb sbb ta tab tb tbb ga gab gb gbb dpa dpab dpb dpbb i0e i0eb i1e i1eb i2e i2eb i0 i0b i1 i1b i2 i2b u0 u0b u1 u1b u2 u2b rs clk
 save @m.xr2.xnet.xap.xmtn.msky130_fd_pr__nfet_01v8_lvt[id] @m.xr2.xnet.xap.xmtp.msky130_fd_pr__pfet_01v8_lvt[id]
@@ -213,5 +214,6 @@ echo "vg_lead_edges_ns = $&vg_lead_edges_ns"
 echo "held_ci_fc = $&held_ci_fc"
 echo "held_k_fc = $&held_k_fc"
 echo "held_ci_p_fc = $&held_ci_p_fc"
+rusage time tranpoints
 .endc
 .end

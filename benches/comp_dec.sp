@@ -32,6 +32,7 @@ Cdab dab 0 50f
 Cdb db 0 50f
 Cdbb dbb 0 50f
 
+.option klu
 .control
 tran 20p 180n
 meas tran vsup find v(vdd) at=1n

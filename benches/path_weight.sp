@@ -56,7 +56,9 @@ Xr2 vdda 0 o1p o1n o2p o2n vrefp vrefn vcm vbn vbnc vbpc vbp p1 p1b p2 p2b
 Cl2p o2p 0 20f
 Cl2n o2n 0 20f
 
-.tran 0.1n 1.83u
+* Every figure is read while the outputs are held, so the step is left to the error control.
+.tran 1n 1.83u
+.option klu
 .control
 save o1p o1n
 run
@@ -100,5 +102,6 @@ echo "dac_b = $&dac_b"
 echo "path_in_err_pct = $&path_in_err_pct"
 echo "path_dac_err_pct = $&path_dac_err_pct"
 echo "path_ratio_err_pct = $&path_ratio_err_pct"
+rusage time tranpoints
 .endc
 .end

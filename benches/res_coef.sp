@@ -42,7 +42,10 @@ Cl2n o2n 0 20f
 Bv1 v1d 0 v=v(o1p)-v(o1n)
 Bv2 v2d 0 v=v(o2p)-v(o2n)
 
-.tran 0.1n 1.6u
+* Samples are read at the end of p2, where the outputs have settled, so the step is left to
+* the error control.
+.tran 1n 1.6u
+.option klu
 .control
 save v1d v2d
 run
@@ -109,5 +112,6 @@ echo "k1_in = $&k1_in"
 echo "k1_dac = $&k1_dac"
 echo "k2_in = $&k2_in"
 echo "k2_dac = $&k2_dac"
+rusage time tranpoints
 .endc
 .end

@@ -19,8 +19,10 @@
 *   4       B     +0.80          +1   +0.42
 *   5       A     +0.80          +1   -0.60   step down, -1.02
 *   6       B     0              -1   -0.22
-* Reset and schedule move 0.4 ns after each rising CLK edge, as a flop's output would.
-.param tper=50n tr=0.2n nrst=4 t0={5n+nrst*tper} tdl=0.4n tend={t0+7*tper}
+* Reset and schedule move 0.4 ns after each rising CLK edge, as a flop's output would. The run
+* ends about 4.5 ns after p1e falls in period 6, the last instant that is measured. Keep all
+* four reset periods: with two, the settling figure at tt read 16.2 ns instead of 14.2.
+.param tper=50n tr=0.2n nrst=4 t0={5n+nrst*tper} tdl=0.4n tend={t0+6*tper+30n}
 
 * supplies, bias, clock generator and its schedule
 .include $ROOT/benches/clocked_fixture.spice
@@ -68,6 +70,8 @@ Bv1 v1d 0 v=v(o1p)-v(o1n)
 * of p2, and the next stage's charge in p1 against the output when p1e falls. The end value is
 * then held to the ideal step, so a compressed or clipped output fails there.
 * A 0.1% band of a 1 V step is 1 mV, so the step is held to 0.1 ns while the output moves.
+* KLU is not used here: at slow and -40 C it moved the end values by 1.5 mV and the settling
+* figure from 17.8 to 18.5 ns.
 .tran 0.1n {tend}
 .option maxstep=0.1n
 .control
@@ -158,5 +162,6 @@ echo "step_error_pct = $&step_error_pct"
 * waveform for the datasheet's plot
 set wr_singlescale
 wrdata settle_wave.txt v(v1d) v(p1e) v(p2)
+rusage time tranpoints
 .endc
 .end
