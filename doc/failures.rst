@@ -677,3 +677,56 @@ Layout differed from build to build
    then extract the same netlist to the byte, and that layout passes DRC, LVS and the planted
    layout fault (``signoff run signoff/res1.toml --only drc,lvs,pex,faults``). The loop and
    model figures of this landing were made on earlier builds, before the fix.
+
+Block bench cost
+----------------
+
+The clocked block benches (``clkgen``, ``p2p_charge``, ``path_weight``, ``res_coef`` and
+``settle``) take their supplies, references, bias, clock generator, reset and schedule from
+``benches/clocked_fixture.spice``, and each deck sets its own timing (``tper``, ``tr``, ``t0``
+and ``tdl``). With the fixture every figure of the five is the same to the last printed digit.
+The figures below come from ``signoff sim`` at tt on commits 4a9ca01 (before) and 02f875e
+(after). The variants in between were the earlier run's ``run.sp``, edited and rerun with
+ngspice. CPU times are from single runs at tt with one ngspice thread, while two other
+worktrees ran their own simulations on the same 8 cores.
+
+Block benches held to 0.1 ns steps
+   ``path_weight`` and ``res_coef`` ran ``.tran 0.1n``, which caps ngspice's step at 0.1 ns, and
+   ``clkgen`` capped it at 0.05 ns with ``maxstep``. ``path_weight`` took 9.9 CPU minutes
+   nominal and 9.2 to 10.1 for each of mismatch samples 1 to 3, ``res_coef`` 11.2 and
+   ``clkgen`` 4.2. Every figure of ``path_weight`` and ``res_coef`` is read while the outputs
+   are held, so both now run KLU (``.option klu``) at a 1 ns step and take 2.9 to 3.1 and 3.3
+   CPU minutes. The nominal path ratio error went from 0.023 to 0.014%, and the figures of
+   samples 1 to 3 moved by at most 0.022%, within the bench's 0.15% resolution. Sample 1's ratio
+   error went from 0.205 to 0.199%, so that sample now meets the 0.2% row by less than the bench
+   resolves, and sample 2 still misses it (0.225 before, 0.203% after). The coefficients of
+   ``res_coef`` moved by at most 0.0001. ``clkgen`` keeps its 0.1 ns step, with KLU and without
+   the 0.05 ns cap, takes 2.0 to 2.3 CPU minutes and gives the same dead times and leads to
+   0.0001 ns and the same held charges within 0.01%.
+
+Larger steps move the clock generator's dead time
+   With KLU at a 0.3 or 1 ns step, ``clkgen`` read 1.070 and 1.072 ns of dead time from p1 to
+   p2 instead of 1.017 ns, and a virtual-ground lead of 0.704 ns instead of 0.729 ns for the
+   K capacitors. Both are beyond the 0.02 ns to which the dead times were compared, so the
+   bench stays at 0.1 ns.
+
+KLU moves the settling figure at slow
+   ``settle`` with KLU gave the same settling figure at tt and 27 C within 0.001 ns, but at slow
+   and -40 C the end of the up step moved by 1.5 mV, the settling figure from 17.77 to 18.54 ns
+   and the step error from 0.251 to 0.328%. The bench keeps ngspice's own solver and its 4.3 CPU
+   minutes a run. With two reset periods instead of four (both with KLU) it read 16.15 ns instead
+   of 14.15 ns at tt, so its figures still depend on the state that the reset leaves. The two
+   solvers find different operating points at slow and -40 C. With KLU the clock generator's K,
+   DAC and dump lines (i0 to i2, u0 to u2, dpb and their complements) start at the other rail. By
+   150 ns, inside the reset, both runs have the same line levels, yet the resonator output
+   differs by 0.6 mV after the first dump and by 1.4 mV after the second. We take it that charge
+   which the operating point leaves on nodes that the reset never switches carries into the
+   measured steps. Until the reset clears that charge, the bench's figures hold only for
+   ngspice's own solver. The run now ends 30 ns into period 6 instead of at its end, which gave
+   the same figures to the last printed digit at tt 27 C and slow -40 C and removes about 4% of
+   its timepoints.
+
+KLU slows the stability bench
+   ``ota_loop`` (an operating point and four AC sweeps) took 53 CPU seconds with KLU against 41
+   without, with margins within 0.0001 degree, so it keeps the default solver. ``comp_dec``
+   took 4.6 CPU seconds with KLU against 5.6 and gave the same figures, so it uses KLU.
