@@ -112,6 +112,53 @@ fast, hot corner (``pd``, same run). The plot is ``make waves`` (``signoff sim s
 .. image:: wake_tt.png
    :width: 500
 
+Application
+-----------
+
+References
+   Every dump connects one path's input capacitors to VREFP on one side and VREFN on the other
+   (0.5 pF a side in the first resonator, the 0.1 pF DAC half in the second), so each reference
+   delivers one charge packet a clock at the start of p2, and its size follows the input and the
+   bit. In the whole loop at tt, with 10 ohm in series with each reference and no decoupling,
+   the packets were:
+
+   ======= ============= ===================
+   Pin     Mean current  Charge per clock
+   ======= ============= ===================
+   VREFP   5.9 uA        0.15 to 0.51 pC
+   VREFN   -6.4 uA       -0.17 to -0.52 pC
+   VCM     -3.9 uA       -0.18 to -0.23 pC
+   ======= ============= ===================
+
+   (``benches/loop_references.py`` on the ``loop`` run at tt by ``signoff sim`` at commit
+   e00d797; a negative current leaves the macro.) A reference that moves with its packet
+   modulates the DAC weight with the signal, so it must recover within the clock. The rows were
+   met with the 10 ohm sources above. With a decoupling capacitor instead, a 0.5 pC packet steps
+   a 1 nF capacitor by 0.5 mV, which is 0.06% of the 0.8 V full scale before it recovers.
+
+Input drive
+   Each input pin charges 0.5 pF in p1 through the input gates (50 ohm at tt and 166 ohm at
+   slow, ``sampler_ron``). With the simulated 100 ohm source the time constant is at most
+   0.13 ns, and the input settles to 0.1% within about 1 ns of the 24 ns in p1. The input common
+   mode is VCM (0.9 V), the level at which every loop run was made, and each pin may swing from
+   0.5 to 1.3 V, where the input gates stay under 170 ohm at slow.
+
+Clock
+   CLK was simulated at 20 MHz with 0.2 ns edges through 50 ohm and a 50% duty cycle. The
+   phases and their dead times (at least 0.56 ns) are made inside the macro, so the input edges
+   need not be faster than that. The first resonator integrates while CLK is low and takes up
+   to 17.8 ns to settle (slow, -40 C), so CLK low must last at least about 19 ns with the dead
+   times, which allows a duty cycle up to about 62%. Only 50% was simulated.
+
+Decimation
+   DOUT carries the band at fs/4 = 5 MHz. Multiplying the bitstream by (1, 0, -1, 0) for I and
+   (0, 1, 0, -1) for Q moves the band centre to DC without a multiplier, and turns the noise
+   transfer function (1 + z^-2)^2 into (1 - z^-2)^2, second-order shaping around DC. A
+   third-order CIC on I and Q decimating by 25 (to 800 kHz) followed by a droop-correcting FIR
+   decimating by 4 gives the 200 kHz band at 200 kS/s complex. Note that the path image of a
+   tone at 5 MHz + f lies at 5 MHz - f, so after the mix it sits at -f inside the band, which is
+   why its limit is -50 dBc.
+
 Curves
 ------
 
@@ -140,7 +187,7 @@ Settling of the extracted first resonator at tt, 27 C (``make waves``, ``signoff
 .. image:: settle_tt.png
    :width: 500
 
-Layout of the first resonator (``make layout``), 198.0 x 387.0 um:
+Layout of the first resonator (``make layout_picture``), 198.0 x 387.0 um:
 
 .. image:: res1_layout.png
    :width: 400
