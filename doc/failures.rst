@@ -799,3 +799,13 @@ KLU slows the stability bench
    ``ota_loop`` (an operating point and four AC sweeps) took 53 CPU seconds with KLU against 41
    without, with margins within 0.0001 degree, so it keeps the default solver. ``comp_dec``
    took 4.6 CPU seconds with KLU against 5.6 and gave the same figures, so it uses KLU.
+
+Planted network fault caught by a model run of 15 minutes
+   ``p2p2_dac_b_from_a`` aimed at ``image_nominal``, so signoff reran the whole ``model`` bench
+   at tt after every other check (about 15 CPU minutes, with the layout drawn again for a cell
+   that is not drawn), at the end of the run where nothing else can share its time. It now aims
+   at ``res2_dac_weight``, a row of the project's own on ``res_coef`` (the second resonator's
+   DAC weight within 4% of its designed 0.25), which runs at each corner in about 3 CPU
+   minutes. With the patch applied to a copy, ``res_coef`` at tt gave a DAC weight of 0.041 and
+   an input weight of 0.173 (0.2497 and 0.4933 clean), so both of the second resonator's new
+   rows miss (``signoff sim`` of ``res_coef`` at tt on a patched copy of commit 5f00d08). ``image_nominal`` stays as a row of the model bench.
