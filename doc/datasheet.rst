@@ -95,6 +95,28 @@ in the CI run of commit 4c6c0ce).
 
 .. include:: results_table.rst
 
+Whole-loop record
+   The whole-loop rows come from one 256-point record, so they scatter with the tone's phase.
+   The phase was fixed by a written rule on the ideal loop before any transistor run
+   (``python3 -m model.loop_deck``, record in ``model/tone_phase.txt``): it is the phase whose
+   ideal noise figure is the median over 360 one-degree phases, counted from the power-down
+   release. With the deck's timing (release at 205 ns, RST_INT falling 26 edges later) this is
+   281 degrees, where the ideal loop puts the noise 14.1 dB below the tone. Over the 360 phases
+   the ideal figure has a mean of 14.2 dB and a standard deviation of 1.9 dB, and 12.8% of
+   phases fall below 12 dB. The phase is never retuned.
+
+   The record is chaotic in the simulator's last digits too. ngspice lowers trtol from 7 to 1
+   for the whole deck when it holds XSPICE devices (the sequencer's d_cosim), and every other
+   deck runs at 7. With the present clock generator the deck at trtol 1 did not end within 88
+   CPU minutes a corner, so it sets trtol back to 7 (``make loop_tolerance`` compares both
+   settings over eight phases, and has not been run). The deck also solves with KLU and
+   bypasses idle devices. Its 728 MOSFETs (``res1`` extracted) take 201 to 209 timepoints a
+   50 ns period, 106 to 125 of them in the 4 ns after each clock edge, and 29 to 31 CPU minutes
+   a corner with five to seven other simulations beside it (``signoff sim`` of the loop bench at
+   each corner, commit e00d797). Moving from ngspice's default solver to KLU moved the noise
+   below the tone from 15.30, 15.22 and 15.05 dB to 13.73, 13.05 and 14.59 dB (tt, slow, fast)
+   and the tone by at most 0.01 dB, within the record's spread over phases.
+
 Power-down and wake-up
 ----------------------
 

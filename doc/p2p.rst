@@ -221,7 +221,12 @@ slow   609 uV     1.3 uV     0.9 uV     0.6 uV     1.2 fC
 fast   3058 uV    4.0 uV     7.8 uV     9.4 uV     6.1 fC
 ====== ========== ========== ========== ========== ====================
 
-The simulation has no mismatch, so fs/2 and fs/3 are near zero. The small fs/4 residue is the
+The table was made on the circuit before the early virtual-ground lines and the first
+resonator's own OTA. On the present circuit the bench gives 133 uV at DC and 285 uV at fs/2 at
+tt (a ``signoff sim`` run during the CI-cost work, through a configuration that adds the bench);
+the other columns and corners were not rerun, and the fs/2 part, a difference between the two
+paths' charge errors, is not explained yet. On the earlier circuit the simulation had no
+mismatch, so fs/2 and fs/3 were near zero. The small fs/4 residue is the
 finite-gain term of the state (about 0.3% of the 1 to 2 mV that the DC error leaves in the
 resonator), not a switch charge. The DC part includes the input and DAC weight difference at
 full scale.

@@ -79,28 +79,11 @@ the CI run of commit 4c6c0ce. The OTA's gain curve, the
 crossed corners (`make crossings`, `doc/corners.rst`) and the settling analysis are in
 `doc/ota.rst`, `doc/corners.rst` and `doc/failures.rst`.
 
-The whole-loop rows come from one 256-point record, so they scatter with the tone's phase. The
-phase is fixed by a written rule, before any transistor run, on the project's ideal loop
-(`python3 -m model.loop_deck`, record in `model/tone_phase.txt`): it is the phase whose ideal
-noise figure is the median over 360 one-degree phases, counted from the power-down release. With
-the deck's timing (release at 205 ns, RST_INT falling 26 edges later) this is 281 degrees, where
-the ideal loop puts the noise 14.1 dB below the tone. Over the 360 phases the ideal figure has a
-mean of 14.2 dB, a standard deviation of 1.9 dB, and 12.8% of phases fall below 12 dB. The
-phase is never retuned. The record is also chaotic in the simulator's tolerances. ngspice lowers
-trtol from 7 to 1 for the whole deck when it holds XSPICE devices (the sequencer's d_cosim), and
-every other deck of the project runs at 7. With the present clock generator the deck at trtol 1
-did not end within 88 CPU minutes a corner, so it now sets trtol back to 7 (`doc/failures.rst`,
-"CI cost"); the comparison of both settings is `make loop_tolerance`.
+The whole-loop rows come from one 256-point record at a tone phase fixed by a written rule, so
+they scatter by about 2 dB with the phase and with the simulator's last digits. The datasheet's
+results section tells how the phase was chosen and what the deck's solver settings cost.
 
 ![Spectrum of the whole loop at tt](doc/loop_spectrum_tt.png)
-
-The spectrum is that of the loop run at tt above (`benches/plot_spectrum.py` on its bits). The whole-loop
-deck holds 728 MOSFETs, with `res1` extracted. At trtol 7 it takes 201 to 209 timepoints a 50 ns
-period, of which 168 to 171 are accepted and 106 to 125 fall in the 4 ns after each clock edge.
-Run three corners side by side with ten other simulations, a corner took about 60 CPU minutes
-and 83 minutes of wall time, so the bench allows 150. The figures of the loop rows above come
-from those runs (`signoff sim` of the loop bench with the deck's trtol of 7, commit 4c6c0ce's
-circuit); the same deck at trtol 1 ran for more than 88 CPU minutes a corner without ending.
 
 ## Sign-off
 
