@@ -21,63 +21,54 @@ ratios. The macro powers down between receive slots and wakes up in a defined nu
 
 ## Results
 
-The figures below come from `signoff sim` and `signoff run` of the configurations in
-`signoff/`, at commits 4c6c0ce and later of this landing, each naming its bench. A whole
-`bash .ci/run` of commit 4c6c0ce ran on a fresh clone with an empty HOME, with other
-simulations beside it: its `res1` configuration ended SIGNOFF PASS (DRC, LVS, the planted layout
-fault and the settling rows), and its `tatra` run was stopped after 125 minutes, before its three
-loops and the last mismatch samples had ended; the figures of the benches that it finished are
-quoted from it ("CI" below). "Schematic" means transistors with junction areas and estimated
-wire loads; "extracted" means `res1` from its layout (`doc/layout.rst`), Magic's capacitance
-extraction with the parallel fingers of each MOSFET merged (`layout/merge_fingers.py`). Every
-deck that holds `res1` simulates it extracted. The loop model (`doc/model.rst`) takes its
-parameters from block simulations at each corner and mismatch sample. Every miss stands in
-`signoff/pending`.
+The figures below come from the CI run of commit 8b25561 (`bash .ci/run` on a fresh clone
+with an empty HOME, 8 cores, 79 minutes): `res1` ended SIGNOFF PASS and `tatra` SIGNOFF OPEN,
+with every open item listed in `signoff/pending`. "Schematic" means transistors with junction
+areas and estimated wire loads; "extracted" means `res1` from its layout (`doc/layout.rst`),
+Magic's capacitance extraction with the parallel fingers of each MOSFET merged
+(`layout/merge_fingers.py`). Every deck that holds `res1` simulates it extracted. The loop model
+(`doc/model.rst`) takes its parameters from block simulations at each corner and mismatch
+sample. The datasheet (`doc/datasheet.rst`) has the same rows per corner.
 
-| Figure | Limit | Value | Corner | From | Run |
-|---|---|---|---|---|---|
-| Whole loop, tone level at typical (`loop_tone_tt`) | -7 to -5 dBFS | -5.97 dBFS | tt | extracted res1 | `loop` at tt, `signoff sim` |
-| Whole loop, noise 4 to 6 MHz below the tone at typical (`loop_noise_tt`) | at least 12 dB | 15.30 dB | tt | extracted res1 | `loop` at tt, `signoff sim` |
-| Whole loop, tone level (`loop_tone`) | -7 to -5 dBFS | -5.92 to -5.97 dBFS | tt, slow, fast | extracted res1 | `loop`, `signoff sim` |
-| Whole loop, noise below the tone (`loop_noise`) | at least 12 dB | 15.05 to 15.30 dB | tt, slow, fast | extracted res1 | `loop`, `signoff sim` |
-| Active power, converting (`power`) | at most 6 mW | 4.68 mW | tt | extracted res1 | `loop` at tt, `signoff sim` |
-| Model against transistors, noise below the tone (`model_agreement_db`) | within 2 dB | 3.03 dB (model 12.27 dB, transistors 15.30 dB; pending) | tt | model and extracted res1 | `model` (CI), `loop` |
-| First-integrator settling to 0.1% (`settling`), both configurations | at most 20 ns | 10.94 to 17.77 ns (slow, -40 C binds) | every corner, -40 to 85 C | extracted res1 | `settle`, CI |
-| End value against the ideal step (`settle_step_error`, own row) | at most 1% | 0.58% (worst) | every corner, -40 to 85 C | extracted res1 | `settle`, CI |
-| Power-down release to DVALID (`wake`) | at most 2 us | 1.4705 us | every corner, -40 to 85 C | extracted res1 | `wake`, CI |
-| Bias error at DVALID (`wake_bias`) | at most 1% | 0.17% (worst, slow, -40 C) | every corner, -40 to 85 C | extracted res1 | `wake`, CI |
-| Power-down current (`pd_current`) | at most 5 uA | 0.138 uA | fast (binding) | extracted res1 | `pd`, CI |
-| OTA differential phase margin (`ota_pm`) | at least 60 deg | 63.8 deg (worst: res2, sampling phase, slow) | every corner | schematic with res1's extracted wiring | `ota_loop`, CI |
-| OTA common-mode phase margin (`ota_cm_pm`) | at least 45 deg | 85.3 deg (worst) | every corner | schematic | `ota_loop`, CI |
-| OTA gain at the centre (`ota_gain`, own row) | at least 60 dB | 57.8 to 61.6 dB, 6 of 12 under (pending) | every corner at 1.7/1.9 V, -40/85 C | schematic | `ota_ac` |
-| OTA gain over +-0.3 V a side (`ota_gain_swing`, own row) | at least 60 dB | 46.1 to 60.1 dB, 11 of 12 under (pending) | every corner at 1.7/1.9 V, -40/85 C | schematic | `ota_ac` |
-| First resonator's OTA gain at the centre (`ota1_gain`, own row) | at least 60 dB | 58.9 to 62.8 dB, 3 of 12 under (pending) | every corner at 1.7/1.9 V, -40/85 C | schematic | `ota_ac` |
-| First resonator's OTA gain over +-0.3 V a side (`ota1_gain_swing`, own row) | at least 60 dB | 46.4 to 61.2 dB, 9 of 12 under (pending) | every corner at 1.7/1.9 V, -40/85 C | schematic | `ota_ac` |
-| Bias start-up (`bias_start`) | 0.99 to 1.01 | 0.99991 to 1.00015 | every corner, -40 to 85 C | schematic | `startup`, CI |
-| Path mismatch, input and DAC ratio (`path_ratio_err`, own row) | at most 0.2% | 0.007 to 0.66%, 9 of 20 over (pending) | tt, 20 samples | schematic | `path_weight`, `signoff sim` |
-| Path mismatch, input weight (`path_in_err`, own row) | at most 0.63% | 0.009 to 0.66%, 1 of 20 over (pending) | tt, 20 samples | schematic | `path_weight`, `signoff sim` |
-| Held charge at a schedule change (`clk_held_charge`, own row) | at most 1 fC | under 0.001 fC | every corner | res2's schematic network, extracted res1 beside it | `clkgen` |
-| Lead of the virtual-ground gates (`clk_vg_lead`, own row) | at least 0.15 ns | 0.34 / 0.40 / 0.48 ns at fast / tt / slow | every corner | extracted res1 | `clkgen` |
-| Dead times p1 to p2 / p2 to p1 (own rows) | at least 0.3 ns | 0.77 / 0.56 ns (worst, fast) | every corner | extracted res1 | `clkgen` |
-| Peak SNR in 200 kHz (`peak_snr`) | at least 68 dB | 65.15 / 66.11 / 65.37 dB at tt / slow / fast (pending, out of reach: the ideal loop gives 66.3 dB) | every corner | model | `model`, CI |
-| IM3, two tones at -12 dBFS (`im3`) | at most -72 dBc | -87.3 / -74.0 / -77.3 dBc at tt / slow / fast | every corner | model | `model`, CI |
-| Path image without mismatch (`image_nominal`, own row) | at most -50 dBc | -66.3 dBc | tt | model | `model`, CI |
-| Path image, mismatch run (`image`) | at most -50 dBc | -78.4 to -62.5 dBc on the first 12 of 20 samples (56 growth dumps; CI stopped before the rest) | tt, 20 samples | model | `model_mm`, CI |
-| Path image, mean of the first 5 samples (`image_mean`, own row) | at most -50 dBc | -69.6 dBc (56 growth dumps) | tt, 5 samples | model | `model_mm`, CI |
-| Sequencer bench failures (`seq_bench`) | 0 | 0 of 584 checks | | RTL | `seq_tb`, CI run of ae63338 (the sequencer has not changed since) |
-| Sequencer unknown outputs after reset (`seq_reset`) | 0 | 0 | | RTL and kit-cell netlist | `seq_reset`, CI run of ae63338 (the sequencer has not changed since) |
-| Sequencer setup / hold slack, slow (`seq_setup_slow`, `seq_hold_slow`) | at least 0 | 9.30 / 0.60 ns | ss, -40 C, 1.60 V Liberty | routed | `seq_flow`, CI run of ae63338 (the sequencer has not changed since) |
-| Sequencer setup / hold slack, fast (`seq_setup_fast`, `seq_hold_fast`) | at least 0 | 9.77 / 0.16 ns | ff, -40 C, 1.95 V Liberty | routed | `seq_flow`, CI run of ae63338 (the sequencer has not changed since) |
-| Sequencer router violations (`seq_route`) | 0 | 0 | | routed | `seq_flow`, CI run of ae63338 (the sequencer has not changed since) |
-| Layout of `res1`: DRC, LVS | 0 errors, match | 0 errors in KLayout and Magic, match | | drawn | `signoff run signoff/res1.toml`, CI |
-| Area and wiring of `res1` (`res1.area_um2`, `res1.wiring_fF`) | | 76647 um2, 5116 fF | | drawn | `signoff run signoff/res1.toml`, CI |
+| Figure | Limit | Value | Corner | From |
+|---|---|---|---|---|
+| Whole loop, tone level (`loop_tone`, `loop_tone_tt`) | -7 to -5 dBFS | -5.97 / -5.96 / -5.93 dBFS | tt / slow / fast | extracted res1 |
+| Whole loop, noise 4 to 6 MHz below the tone (`loop_noise`, `loop_noise_tt`) | at least 12 dB | 13.73 / 13.05 / 14.59 dB | tt / slow / fast | extracted res1 |
+| Active power, converting (`power`) | at most 6 mW | 4.69 mW | tt | extracted res1 |
+| Model against transistors, noise below the tone (`model_agreement_db`) | within 2 dB | 1.86 dB (model 11.87 dB, transistors 13.73 dB) | tt | model and extracted res1 |
+| First-integrator settling to 0.1% (`settling`), both configurations | at most 20 ns | 14.87 / 17.77 / 12.28 ns (worst over -40 to 85 C) | tt / slow / fast | extracted res1 |
+| End value against the ideal step (`settle_step_error`, own row) | at most 1% | 0.40 / 0.58 / 0.43% | tt / slow / fast, -40 to 85 C | extracted res1 |
+| Power-down release to DVALID (`wake`) | at most 2 us | 1.470 us | every corner, -40 to 85 C | extracted res1 |
+| Bias error at DVALID (`wake_bias`) | at most 1% | 0.15 / 0.17 / 0.07% | tt / slow / fast, -40 to 85 C | extracted res1 |
+| Power-down current (`pd_current`) | at most 5 uA | 0.009 / 0.005 / 0.138 uA | tt / slow / fast | extracted res1 |
+| OTA differential phase margin (`ota_pm`) | at least 60 deg | 73.7 / 63.8 / 75.2 deg (worst: res2, sampling phase) | tt / slow / fast | schematic with res1's extracted wiring |
+| OTA common-mode phase margin (`ota_cm_pm`) | at least 45 deg | 87.0 / 85.3 / 89.0 deg | tt / slow / fast | schematic |
+| OTA gain at the centre (`ota_gain`, own row) | at least 60 dB | 57.8 to 61.6 dB, 6 of 12 under (pending) | every corner at 1.7/1.9 V, -40/85 C | schematic |
+| OTA gain over +-0.3 V a side (`ota_gain_swing`, own row) | at least 60 dB | 46.1 to 60.1 dB, 11 of 12 under (pending) | every corner at 1.7/1.9 V, -40/85 C | schematic |
+| First resonator's OTA gain at the centre (`ota1_gain`, own row) | at least 60 dB | 58.9 to 62.8 dB, 3 of 12 under (pending) | every corner at 1.7/1.9 V, -40/85 C | schematic |
+| First resonator's OTA gain over +-0.3 V a side (`ota1_gain_swing`, own row) | at least 60 dB | 46.4 to 61.2 dB, 9 of 12 under (pending) | every corner at 1.7/1.9 V, -40/85 C | schematic |
+| Bias start-up (`bias_start`) | 0.99 to 1.01 | 0.9999 to 1.0000 | every corner, -40 to 85 C | schematic |
+| Second resonator's input and DAC weights (`res2_in_weight`, `res2_dac_weight`, own rows) | 0.48 to 0.52, 0.24 to 0.26 | 0.485 to 0.496, 0.248 to 0.250 | every corner | schematic |
+| Path mismatch, input and DAC ratio (`path_ratio_err`, own row) | at most 0.2% | 0.002 to 0.67%, 8 of 20 over (pending) | tt, 20 samples | schematic |
+| Path mismatch, input weight (`path_in_err`, own row) | at most 0.63% | 0.009 to 0.64%, 1 of 20 over (pending) | tt, 20 samples | schematic |
+| Held charge at a schedule change (`clk_held_charge`, own row) | at most 1 fC | under 0.001 fC | every corner | res2's schematic network, extracted res1 beside it |
+| Lead of the virtual-ground gates (`clk_vg_lead`, own row) | at least 0.15 ns | 0.40 / 0.48 / 0.34 ns | tt / slow / fast | extracted res1 |
+| Dead times p1 to p2 / p2 to p1 (own rows) | at least 0.3 ns | 0.77 / 0.56 ns (worst, fast) | every corner | extracted res1 |
+| Peak SNR in 200 kHz (`peak_snr`) | at least 68 dB | 65.41 / 66.66 / 65.25 dB (pending, out of reach: the ideal loop gives 66.3 dB) | tt / slow / fast | model |
+| IM3, two tones at -12 dBFS (`im3`) | at most -72 dBc | -77.3 / -73.1 / -80.5 dBc | tt / slow / fast | model |
+| Path image, mismatch run (`image`) | at most -50 dBc | -84.1 to -64.0 dBc (also under the -60 dBc stretch) | tt, 20 samples | model |
+| Path image, mean of the first 5 samples (`image_mean`, own row) | at most -50 dBc | -70.4 dBc | tt, 5 samples | model |
+| Path image without mismatch (`image_nominal`, own row) | at most -50 dBc | -66.6 dBc | tt | model |
+| Sequencer bench failures (`seq_bench`) and unknown outputs after reset (`seq_reset`) | 0 | 0 and 0 | | RTL and kit-cell netlist |
+| Sequencer setup / hold slack, slow (`seq_setup_slow`, `seq_hold_slow`) | at least 0 | 9.30 / 0.60 ns | ss, -40 C, 1.60 V Liberty | routed |
+| Sequencer setup / hold slack, fast (`seq_setup_fast`, `seq_hold_fast`) | at least 0 | 9.77 / 0.16 ns | ff, -40 C, 1.95 V Liberty | routed |
+| Sequencer router violations (`seq_route`) | 0 | 0 | | routed |
+| Layout of `res1`: DRC, LVS | 0 errors, match | 0 errors in KLayout and Magic, match | | drawn |
+| Area of `res1` (`res1.area_um2`) | | 76647 um2 | | drawn |
 
-The stability figures are per resonator and phase in `ota_loop`'s output; at tt the smallest
-margins are 84.4 (res1 integration), 75.7 (res1 sampling), 83.2 (res2 integration) and 73.7 deg
-(res2 sampling), and at slow 87.1, 71.7, 80.7 and 63.8 deg (fast: 83.4, 76.3, 83.4 and 75.2), from
-the CI run of commit 4c6c0ce. The OTA's gain curve, the
-crossed corners (`make crossings`, `doc/corners.rst`) and the settling analysis are in
-`doc/ota.rst`, `doc/corners.rst` and `doc/failures.rst`.
+The stability figures are per resonator and phase in `ota_loop`'s output. The OTA's gain curve,
+the crossed corners (`make crossings`) and the settling analysis are in `doc/ota.rst`,
+`doc/corners.rst` and `doc/failures.rst`.
 
 The whole-loop rows come from one 256-point record at a tone phase fixed by a written rule, so
 they scatter by about 2 dB with the phase and with the simulator's last digits. The datasheet's
@@ -103,7 +94,7 @@ writes its spectrum to `doc/loop_spectrum_tt.png`.
 |---|---|
 | `make loop_tt` | the whole loop at typical, and its spectrum in `doc/loop_spectrum_tt.png` |
 | `make setup` | installs the Python packages that the scripts import (numpy, pytest, gdstk, matplotlib) |
-| `bash .ci/run` | installs the Python packages (numpy, pytest, gdstk, matplotlib), builds everything, runs the tests and the whole sign-off (87 minutes on 8 cores for ae63338; the present circuit costs more, see `doc/failures.rst`, "CI cost") |
+| `bash .ci/run` | installs the Python packages (numpy, pytest, gdstk, matplotlib), builds everything, runs the tests and the whole sign-off, and prints each bench's cost (79 minutes on 8 cores for 8b25561) |
 | `make layout` | draws `res1` into `build/gds/res1.gds`, extracts it and merges its fingers |
 | `make layout_picture` | draws `res1` and writes its picture, `doc/res1_layout.png` |
 | `make crossings` | runs the block benches at the crossed corners of the supply and temperature ranges and rewrites the table in `doc/corners.rst` (outside CI) |
@@ -114,6 +105,25 @@ writes its spectrum to `doc/loop_spectrum_tt.png`.
 | `make snr_attempts` | the recorded attempts at the peak SNR row, `doc/snr_attempts.csv` |
 | `make first_diff` | model against the `loop` run at tt (run `make loop_tt` first): first differing clock and both spectra, `doc/model_vs_loop.txt` and `doc/loop_vs_model_tt.png` |
 | `make waves` | the settling and wake-up waveforms of the datasheet |
+
+One CI run (commit 8b25561, fresh clone, empty HOME, 8 cores, `tatra` on all of them and `res1`
+on one beside it) took 79 minutes and about 600 CPU minutes of simulation, as
+`benches/run_cost.py` printed at its end. Benches under a minute print no CPU time.
+
+| Bench | Runs | CPU minutes | Each |
+|---|---|---|---|
+| `model_mm` | 20 | 189 | 9.4 |
+| `loop` | 3 | 107 | 35.7 |
+| `settle` (both configurations) | 18 | 97 | 5.4 |
+| `wake` | 9 | 68 | 7.5 |
+| `path_weight` | 20 | 66 | 3.3 |
+| `model` | 3 | 45 | 14.9 |
+| `res_coef` (and its planted fault) | 6 | 18 | 3.0 |
+| `clkgen` | 3 | 8 | 2.7 |
+| `pd`, `startup`, `ota_loop`, `ota_ac`, the sequencer benches and the other two faults | 34 | about 15 (wall) | |
+
+The aim of 150 CPU minutes a run is not met; the causes and what was tried are in
+`doc/failures.rst` ("CI cost" and "Block bench cost").
 
 `make` installs the Python packages, then builds the gm/ID tables (`build/gmid/`), the
 sequencer's Icarus model and kit-cell netlist (`build/seq/`) and the layout of `res1`. `make sizing` prints the sizes that the cells use, with their reasons.
