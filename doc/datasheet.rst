@@ -16,7 +16,7 @@ Features
 - Two pseudo-2-path resonators, one folded-cascode OTA each, common-centroid capacitor arrays
 - Differential input, 0 dBFS = 0.8 V peak differential, input sampled by transmission gates
 - Power-down with a defined wake-up: DVALID 30 clocks after PD falls
-- 4.2 mW at 1.8 V and 27 C while converting, 0.12 uA powered down at the fast, hot corner
+- 4.7 mW at 1.8 V and 27 C while converting, 0.14 uA powered down at the fast, hot corner
 
 Ports and pin timing
 --------------------
@@ -83,15 +83,10 @@ The corners are ``tt`` (1.8 V, 27 C), ``slow`` (ss, high passives, 1.7 V, -40 C)
 (ff, low passives, 1.9 V, 85 C). "Model" means the loop model with parameters from block
 simulations at that corner (``doc/model.rst``), "extracted" means ``res1`` from its layout with
 the rest as schematic, and "schematic" means transistors with junction areas and estimated
-wire loads. Every figure names the run that made it. The table below was generated from the
-last whole CI run (commit ae63338), before the first resonator's OTA, the clock generator's early
-virtual-ground lines and the redrawn ``res1``; the README's results table carries the figures of
-the present circuit and names their runs. On the present circuit the model gives a peak SNR of
-65.15, 66.11 and 65.37 dB at tt, slow and fast (the ideal loop reaches 66.3 dB), IM3 of -87.3,
--74.0 and -77.3 dBc, and the extracted first resonator settles in at most 17.77 ns (slow, -40 C).
-Rows over their limits are listed in ``signoff/pending`` with their reasons. Overload of +3 dBFS
-for 200 clocks is recovered in 22, 22 and 20 clocks at tt, slow and fast (loop model, ``model``
-in the CI run of commit 4c6c0ce).
+wire loads. The table below was generated from the values of the CI run of commit 8b25561
+(``doc/results_table.py``), and rows over their limits are listed in ``signoff/pending`` with
+their reasons. Overload of +3 dBFS for 200 clocks is recovered in 22, 20 and 20 clocks at tt,
+slow and fast (loop model, ``model`` in the same run).
 
 .. include:: results_table.rst
 
@@ -126,9 +121,8 @@ bias starts, the sequencer counts 24 clocks after a two-flop synchronizer, relea
 resonators and raises DVALID four clocks later, when the first sampled input reaches DOUT.
 At every corner and at -40, 27 and 85 C DVALID rises at most 1.4705 us after PD falls, with
 the analog supply current then within 0.17% of its final value (``wake`` in the CI run of
-commit 4c6c0ce). Powered
-down with the clock stopped and the references disconnected, the macro draws 0.14 uA at the
-fast, hot corner (``pd``, same run). The plot is ``make waves`` (``signoff sim signoff/tatra.toml wake
+commit 8b25561). Powered down with the clock stopped and the references disconnected, the
+macro draws 0.14 uA at the fast, hot corner (``pd``, same run). The plot is ``make waves`` (``signoff sim signoff/tatra.toml wake
 --corner tt --at temp=27`` at commit 8df01ce).
 
 .. image:: wake_tt.png
