@@ -809,3 +809,19 @@ Planted network fault caught by a model run of 15 minutes
    minutes. With the patch applied to a copy, ``res_coef`` at tt gave a DAC weight of 0.041 and
    an input weight of 0.173 (0.2497 and 0.4933 clean), so both of the second resonator's new
    rows miss (``signoff sim`` of ``res_coef`` at tt on a patched copy of commit 5f00d08). ``image_nominal`` stays as a row of the model bench.
+
+CI still four times its CPU aim
+   The CI run of commit 8b25561 (fresh clone, empty HOME, 8 cores) ended green in 79 minutes
+   against more than 120 for the previous landing, but its simulations took about 600 CPU
+   minutes against the aim of 150, and a loop corner took 35.7 against 20. ``model_mm`` (189),
+   the three loops (107), ``settle`` in both configurations (97), ``wake`` (68),
+   ``path_weight`` (66) and ``model`` (45) make up nearly all of it. On a 2-core machine this
+   run would not end within two hours. What is left to try, none of it done here: the mismatch
+   samples still run both the coefficient fit and the chopped deck (about 90 periods of both
+   resonators with the clock generator); the settling bench cannot take KLU until its reset
+   clears the start state; ``noise_tran.sp`` spends most of its 7 minutes on the breakpoints of
+   its random sources outside the noise window; ``wake`` would save 18 CPU minutes with the
+   sequencer as its d_cosim model, which was measured and not taken, because this is the only
+   run of the synthesized sequencer's transistors through power-up; and the two settling
+   benches simulate the same extracted cell for the two configurations, whose locked limits
+   both hold the settling row.
