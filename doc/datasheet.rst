@@ -175,6 +175,60 @@ Decimation
    tone at 5 MHz + f lies at 5 MHz - f, so after the mix it sits at -f inside the band, which is
    why its limit is -50 dBc.
 
+Design background and comparison
+--------------------------------
+
+The loop is the lowpass-to-bandpass mapping z^-1 -> -z^-2 of a second-order 1-bit loop, which
+puts the noise zeros of (1 + z^-2)^2 at fs/4 (Keskin, Moon and Temes, "A 0.9-V 10.7-MHz 3.6-mW
+Bandpass Delta-Sigma Modulator Using Unity-Gain-Reset Opamps", section 2; Schreier and Temes,
+"Understanding Delta-Sigma Data Converters", the chapter on bandpass modulators). Each resonator
+is the differential pseudo-2-path integrator of the z -> -z^N family (Yesilyurt, "Novel
+Switched-Capacitor Circuits for Delta-Sigma Modulators", section 4.3.2, with its gain and
+mismatch needs in section 5.4.3 and its clock generation in section 6.4). Two paths that take
+turns on one OTA follow the two-path bandpass modulator of Ong and Wooley ("A Two-Path Bandpass
+Sigma-Delta Modulator for Digital IF Extraction at 20 MHz"). As in the Keskin paper (section
+4.2), each path samples the input and the DAC on the same capacitor, so its capacitor mismatch
+sits inside the loop.
+
+The published two-path and fourth-order switched-capacitor modulators in Table 1 of the Keskin
+paper were measured on silicon. The figures of this macro are simulated (transistors, with the
+first resonator extracted, and the loop model for SNR, IM3 and image), and its supply is twice
+theirs, so the rows below compare the specification points rather than rank the designs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - Process, supply
+     - Clock, centre
+     - Band
+     - Peak SNR
+     - Power
+   * - This macro (simulated)
+     - SKY130, 1.8 V
+     - 20 MHz, 5 MHz
+     - 200 kHz
+     - 65.4 dB (model, tt)
+     - 4.7 mW
+   * - Keskin, Moon and Temes, 4th order (measured)
+     - 0.35 um, 0.8 V
+     - 20 MHz, 5 MHz
+     - 100 kHz
+     - 35.7 dB (SNDR 35.4 dB)
+     - 2.4 mW
+   * - Keskin, Moon and Temes, 4th order (measured)
+     - 0.35 um, 0.9 V
+     - 42.8 MHz, 10.7 MHz
+     - 200 kHz
+     - 34.7 dB (SNDR 32.4 dB)
+     - 3.6 mW
+   * - Chang et al., two-path 4th order (measured, from Table 1 of the Keskin paper)
+     - 0.25 um, 0.8 V
+     - 5 MHz, 1.25 MHz
+     - 30 kHz
+     - SNDR 61 dB
+     - 2.5 mW
+
 Curves
 ------
 
