@@ -6,6 +6,9 @@ fourth-order switched-capacitor bandpass delta-sigma modulator with a 1-bit outp
 resonators is a fully differential pseudo-2-path integrator: the even and odd samples live on
 capacitors that take turns around one OTA, so the notch sits at fs/4 whatever the capacitor
 ratios. The macro powers down between receive slots and wakes up in a defined number of clocks.
+The loop and the pseudo-2-path resonators follow the published two-path bandpass modulators;
+the datasheet's section "Design background and comparison" names them and sets their figures
+beside this macro's.
 
 ```
            +---------------- res1 ----------------+   +-------------- res2 --------------+
