@@ -485,7 +485,10 @@ Chopped path ratio against the path_weight bench
    input-minus-DAC charge (each weight of ``path_weight`` is taken on one dump, so on one
    feedback capacitor, and that spread is 1.6% of the DAC weight at tt), and a weight that
    depends on the input level (full scale in the chopped deck, 0.2 and 0.4 V in the fit). The
-   per-sample table is below.
+   per-sample table is below. An attempt to separate the first cause by running ``model_mm`` on
+   the schematic (``signoff sim ... model_mm --schematic``) stopped in every sample, because the
+   coefficient fit looks up the CMFB node by its flat name in the extracted netlist
+   (``xota_cmfb``), which the schematic's ``res1`` does not have.
 
 Model figures before the clock and OTA repairs
 ----------------------------------------------
