@@ -122,8 +122,8 @@ resonators and raises DVALID four clocks later, when the first sampled input rea
 At every corner and at -40, 27 and 85 C DVALID rises at most 1.4705 us after PD falls, with
 the analog supply current then within 0.17% of its final value (``wake`` in the CI run of
 commit 8b25561). Powered down with the clock stopped and the references disconnected, the
-macro draws 0.14 uA at the fast, hot corner (``pd``, same run). The plot is ``make waves`` (``signoff sim signoff/tatra.toml wake
---corner tt --at temp=27`` at commit 8df01ce).
+macro draws 0.14 uA at the fast, hot corner (``pd``, same run). The plot is the ``wake`` run at tt
+and 27 C of the same CI run (``benches/plot_waves.py``; ``make waves`` makes its own).
 
 .. image:: wake_tt.png
    :width: 500
@@ -232,17 +232,18 @@ theirs, so the rows below compare the specification points rather than rank the 
 Curves
 ------
 
-The curves below were made on the circuit of commit 8df01ce, before the first resonator's OTA,
-the early virtual-ground lines and the redrawn ``res1``, and have not been remade on the present
-circuit; the layout picture is the present one.
+The curves below come from the runs of the CI run of commit 8b25561, except the image over 200
+mismatch samples, which was made on the circuit of commit 8df01ce, before the first resonator's
+OTA, the early virtual-ground lines and the redrawn ``res1``, and has not been remade.
 
-SNR against input level, loop model at the three corners (``make sweep``, parameters of ``signoff sim signoff/tatra.toml model`` at commit 8df01ce):
+SNR against input level, loop model at the three corners (``model/sweep.py`` on the parameters of the ``model`` runs of that CI run; ``make sweep`` makes its own):
 
 .. image:: snr_sweep.png
    :width: 500
 
-Whole loop on transistors at tt against the model on the same input (``make first_diff``,
-``loop`` at tt by ``signoff sim`` and ``model`` at commit 8df01ce):
+Whole loop on transistors at tt against the model on the same input (``model/compare.py`` on
+the ``loop`` and ``model`` runs at tt of that CI run: 175 of 294 outputs equal, first difference
+at edge 28, noise below the tone 13.73 and 11.87 dB):
 
 .. image:: loop_vs_model_tt.png
    :width: 500
@@ -252,7 +253,7 @@ Path image over 200 mismatch samples at tt (``make mc``, ``signoff sim signoff/t
 .. image:: image_mc.png
    :width: 500
 
-Settling of the extracted first resonator at tt, 27 C (``make waves``, ``signoff sim signoff/res1.toml settle --corner tt --at temp=27`` at commit 8df01ce):
+Settling of the extracted first resonator at tt, 27 C (``benches/plot_waves.py`` on the ``settle`` run of that CI run's ``res1`` configuration; ``make waves`` makes its own):
 
 .. image:: settle_tt.png
    :width: 500
