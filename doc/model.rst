@@ -148,7 +148,7 @@ unchanged by mismatch.
 Results
 -------
 
-From the CI run of commit ae63338 (``bash .ci/run`` on a fresh clone):
+From the CI run of commit 8b25561 (``bash .ci/run`` on a fresh clone):
 
 .. list-table::
    :header-rows: 1
@@ -158,61 +158,53 @@ From the CI run of commit ae63338 (``bash .ci/run`` on a fresh clone):
      - slow
      - fast
    * - Peak SNR in 200 kHz (``peak_snr_db``)
-     - 63.6 dB
-     - 60.6 dB
-     - 63.7 dB
-   * - IM3, two tones at -12 dBFS (``im3_dbc``)
-     - -73.7 dBc
-     - -68.7 dBc
-     - -79.1 dBc
-   * - Noise below the tone, whole-loop input (``noise_below_tone_db``)
-     - 12.80 dB
-     - 12.89 dB
-     - 14.72 dB
-   * - Same figure, mean and deviation over 36 tone phases
-     - 14.30, 1.58 dB
-     - 13.42, 2.26 dB
-     - 14.71, 1.82 dB
-   * - Image of a -6 dBFS tone without mismatch
-     - -51.9 dBc
-     - -49.8 dBc
-     - -59.7 dBc
+     - 65.41 dB
+     - 66.66 dB
+     - 65.25 dB
+   * - IM3 (``im3_dbc``)
+     - -77.33 dBc
+     - -73.12 dBc
+     - -80.51 dBc
+   * - Noise below the tone, whole-loop record (``noise_below_tone_db``)
+     - 11.87 dB
+     - 15.12 dB
+     - 17.71 dB
+   * - Same figure over 36 tone phases, mean and deviation
+     - 14.66, 1.67 dB
+     - 14.22, 1.52 dB
+     - 14.40, 1.50 dB
+   * - Image without mismatch (``image_nominal_dbc``)
+     - -66.64 dBc
+     - -66.43 dBc
+     - -58.27 dBc
    * - Overload recovery, +3 dBFS for 200 clocks then -6 dBFS
      - 22 clocks
-     - 44 clocks
-     - 18 clocks
+     - 20 clocks
+     - 20 clocks
+   * - v1 and v2 peaks at -3 dBFS, differential
+     - 0.62, 0.57 V
+     - 0.59, 0.50 V
+     - 0.62, 0.59 V
    * - CPU time of one run under CI load (block decks and model)
-     - 4.1 min
-     - 4.1 min
-     - 4.0 min
+     - 14.9 min
+     - 14.7 min
+     - 15.1 min
 
-A development run of the same benches at commit 8df01ce gave 63.0, 60.1 and 63.8 dB, -75.3,
--68.4 and -79.8 dBc, and 12.11 dB at tt; the two builds differ only in the last digits of
-``res1``'s extraction (``doc/failures.rst``). At -3 dBFS v1 peaks at 0.62 V and v2 at 0.60 V
-differential at tt, and v1's largest step is 1.02 V (development run).
+The transistor loop gives 13.73 dB below the tone at tt in the same CI run, so the model agrees
+within 1.86 dB (``model_agreement_db``, limit 2 dB). The two records are equal for 175 of their
+294 outputs and part for good at edge 28 (``doc/model_vs_loop.txt``), so the agreement still
+rests on one chaotic record, as the spread over tone phases shows.
 
-The transistor loop gives 12.71 dB below the tone at tt in the same CI run, so the model agrees
-within 0.09 dB (``model_agreement_db``, limit 2 dB; 0.60 dB in the development run). The bits agree for the first
-clock only: from the all-zero reset state the first decisions are taken on states of a few
-hundred microvolts, where the fitted offsets of about 0.1 mV decide them. With those offsets
-set to zero the model follows the transistors for 16 clocks, as the ideal loop does.
+On the mismatch run of CI the image is -84.1 to -64.0 dBc over the 20 samples, and the mean of
+the first five is -70.4 dBc, with the first resonator's path weights from the chopped deck
+(chopped path ratio -0.027 to +0.077%). The 200-sample distribution of ``make mc`` in
+``doc/image_mc.csv`` (mean -52.2 dBc, worst -45.3 dBc) was made at commit 8df01ce on the fitted
+weights, before the chopped deck, and has not been remade.
 
-On the mismatch run of CI the image is -59.1 to -48.8 dBc, with a mean of -52.4 dBc and 7 of
-20 samples over the specification's -50 dBc. The first resonator's path ratio, which sets the
-image, is only known to a few tenths of a percent from the fit (``doc/failures.rst``), which is
-the size of the limit itself. ``make mc`` records the 200-sample distribution in
-``doc/image_mc.csv``: mean -52.2 dBc, standard deviation 3.2 dB, worst -45.3 dBc, and 57
-samples over -50 dBc.
-
-The development runs after the chopped weights, the stored noise and the single settle share
-are in Design failures, section "Model figures before the clock and OTA repairs". There the
-first resonator's noise per integration at tt is 134 uV instead of 307 uV and the peak SNR
-64.8 dB. The CI figures above predate these changes.
-
-The peak SNR falls short of the specification's 68 dB for two reasons. The ideal loop reaches
-only 66.3 dB on the same sweep, and the OTA's sampled noise costs 2 to 3 dB more. The slow
-corner loses another 3 dB, and IM3 misses there, because both resonators dump more than their
-state and carry part of the other path's state (``doc/failures.rst``).
+The peak SNR falls short of the specification's 68 dB because the ideal loop reaches only
+66.3 dB on the same sweep. With the early virtual-ground lines and the first resonator's own
+OTA, the model comes within 0.9 dB of the ideal loop at tt and 1.05 dB at fast, and at slow,
+where the OTA's noise is lowest, it lands 0.4 dB above it on this sweep.
 
 Cost
 ----
