@@ -140,10 +140,11 @@ deck's stimulus and record (tone phase 281 degrees, 320 outputs, 64 dropped, 256
 record is run without thermal noise, because the transistor transient has none either, and
 the spread of the same figure over 36 tone phases is printed beside it. It also prints the
 overload recovery (+3 dBFS for 200 clocks, then -6 dBFS) and the peak states at -3 dBFS.
-``model_mm`` repeats the block decks on each mismatch sample, adds ``chopped.sp``, and prints
+``model_mm`` repeats the block decks on each mismatch sample except the two noise decks (thermal
+noise puts no tone at the image frequency), adds ``chopped.sp``, and prints
 ``image_dbc`` of a -6 dBFS tone at 5.0800 MHz with the chopped path ratio
-(``path_ratio_pct``) beside it. Every deck is kept on each sample, because none was shown to be
-unchanged by mismatch.
+(``path_ratio_pct``) beside it. Every other deck is kept on each sample, because none was shown
+to be unchanged by mismatch.
 
 Results
 -------
