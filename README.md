@@ -33,41 +33,41 @@ Magic's capacitance extraction with the parallel fingers of each MOSFET merged
 (`doc/model.rst`) takes its parameters from block simulations at each corner and mismatch
 sample. The datasheet (`doc/datasheet.rst`) has the same rows per corner.
 
-| Figure | Limit | Value | Corner | From |
-|---|---|---|---|---|
-| Whole loop, tone level (`loop_tone`, `loop_tone_tt`) | -7 to -5 dBFS | -5.97 / -5.96 / -5.93 dBFS | tt / slow / fast | extracted res1 |
-| Whole loop, noise 4 to 6 MHz below the tone (`loop_noise`, `loop_noise_tt`) | at least 12 dB | 13.73 / 13.05 / 14.59 dB | tt / slow / fast | extracted res1 |
-| Active power, converting (`power`) | at most 6 mW | 4.69 mW | tt | extracted res1 |
-| Model against transistors, noise below the tone (`model_agreement_db`) | within 2 dB | 1.86 dB (model 11.87 dB, transistors 13.73 dB) | tt | model and extracted res1 |
-| First-integrator settling to 0.1% (`settling`), both configurations | at most 20 ns | 14.87 / 17.77 / 12.28 ns (worst over -40 to 85 C) | tt / slow / fast | extracted res1 |
-| End value against the ideal step (`settle_step_error`, own row) | at most 1% | 0.40 / 0.58 / 0.43% | tt / slow / fast, -40 to 85 C | extracted res1 |
-| Power-down release to DVALID (`wake`) | at most 2 us | 1.470 us | every corner, -40 to 85 C | extracted res1 |
-| Bias error at DVALID (`wake_bias`) | at most 1% | 0.15 / 0.17 / 0.07% | tt / slow / fast, -40 to 85 C | extracted res1 |
-| Power-down current (`pd_current`) | at most 5 uA | 0.009 / 0.005 / 0.138 uA | tt / slow / fast | extracted res1 |
-| OTA differential phase margin (`ota_pm`) | at least 60 deg | 73.7 / 63.8 / 75.2 deg (worst: res2, sampling phase) | tt / slow / fast | schematic with res1's extracted wiring |
-| OTA common-mode phase margin (`ota_cm_pm`) | at least 45 deg | 87.0 / 85.3 / 89.0 deg | tt / slow / fast | schematic |
-| OTA gain at the centre (`ota_gain`, own row) | at least 60 dB | 57.8 to 61.6 dB, 6 of 12 under (pending) | every corner at 1.7/1.9 V, -40/85 C | schematic |
-| OTA gain over +-0.3 V a side (`ota_gain_swing`, own row) | at least 60 dB | 46.1 to 60.1 dB, 11 of 12 under (pending) | every corner at 1.7/1.9 V, -40/85 C | schematic |
-| First resonator's OTA gain at the centre (`ota1_gain`, own row) | at least 60 dB | 58.9 to 62.8 dB, 3 of 12 under (pending) | every corner at 1.7/1.9 V, -40/85 C | schematic |
-| First resonator's OTA gain over +-0.3 V a side (`ota1_gain_swing`, own row) | at least 60 dB | 46.4 to 61.2 dB, 9 of 12 under (pending) | every corner at 1.7/1.9 V, -40/85 C | schematic |
-| Bias start-up (`bias_start`) | 0.99 to 1.01 | 0.9999 to 1.0000 | every corner, -40 to 85 C | schematic |
-| Second resonator's input and DAC weights (`res2_in_weight`, `res2_dac_weight`, own rows) | 0.48 to 0.52, 0.24 to 0.26 | 0.485 to 0.496, 0.248 to 0.250 | every corner | schematic |
-| Path mismatch, input and DAC ratio (`path_ratio_err`, own row) | at most 0.2% | 0.002 to 0.67%, 8 of 20 over (pending) | tt, 20 samples | schematic |
-| Path mismatch, input weight (`path_in_err`, own row) | at most 0.63% | 0.009 to 0.64%, 1 of 20 over (pending) | tt, 20 samples | schematic |
-| Held charge at a schedule change (`clk_held_charge`, own row) | at most 1 fC | under 0.001 fC | every corner | res2's schematic network, extracted res1 beside it |
-| Lead of the virtual-ground gates (`clk_vg_lead`, own row) | at least 0.15 ns | 0.40 / 0.48 / 0.34 ns | tt / slow / fast | extracted res1 |
-| Dead times p1 to p2 / p2 to p1 (own rows) | at least 0.3 ns | 0.77 / 0.56 ns (worst, fast) | every corner | extracted res1 |
-| Peak SNR in 200 kHz (`peak_snr`) | at least 68 dB | 65.41 / 66.66 / 65.25 dB (pending, out of reach: the ideal loop gives 66.3 dB) | tt / slow / fast | model |
-| IM3, two tones at -12 dBFS (`im3`) | at most -72 dBc | -77.3 / -73.1 / -80.5 dBc | tt / slow / fast | model |
-| Path image, mismatch run (`image`) | at most -50 dBc | -84.1 to -64.0 dBc (also under the -60 dBc stretch) | tt, 20 samples | model |
-| Path image, mean of the first 5 samples (`image_mean`, own row) | at most -50 dBc | -70.4 dBc | tt, 5 samples | model |
-| Path image without mismatch (`image_nominal`, own row) | at most -50 dBc | -66.6 dBc | tt | model |
-| Sequencer bench failures (`seq_bench`) and unknown outputs after reset (`seq_reset`) | 0 | 0 and 0 | | RTL and kit-cell netlist |
-| Sequencer setup / hold slack, slow (`seq_setup_slow`, `seq_hold_slow`) | at least 0 | 9.30 / 0.60 ns | ss, -40 C, 1.60 V Liberty | routed |
-| Sequencer setup / hold slack, fast (`seq_setup_fast`, `seq_hold_fast`) | at least 0 | 9.77 / 0.16 ns | ff, -40 C, 1.95 V Liberty | routed |
-| Sequencer router violations (`seq_route`) | 0 | 0 | | routed |
-| Layout of `res1`: DRC, LVS | 0 errors, match | 0 errors in KLayout and Magic, match | | drawn |
-| Area of `res1` (`res1.area_um2`) | | 76647 um2 | | drawn |
+| Figure | Limit | Value | Corner | From | Run |
+|---|---|---|---|---|---|
+| Whole loop, tone level (`loop_tone`, `loop_tone_tt`) | -7 to -5 dBFS | -5.97 / -5.96 / -5.93 dBFS | tt / slow / fast | extracted res1 | `loop`, CI run of 8b25561 |
+| Whole loop, noise 4 to 6 MHz below the tone (`loop_noise`, `loop_noise_tt`) | at least 12 dB | 13.73 / 13.05 / 14.59 dB | tt / slow / fast | extracted res1 | `loop`, CI run of 8b25561 |
+| Active power, converting (`power`) | at most 6 mW | 4.69 mW | tt | extracted res1 | `loop`, CI run of 8b25561 |
+| Model against transistors, noise below the tone (`model_agreement_db`) | within 2 dB | 1.86 dB (model 11.87 dB, transistors 13.73 dB) | tt | model and extracted res1 | `model`, `loop`, CI run of 8b25561 |
+| First-integrator settling to 0.1% (`settling`), both configurations | at most 20 ns | 14.87 / 17.77 / 12.28 ns (worst over -40 to 85 C) | tt / slow / fast | extracted res1 | `settle`, CI run of 8b25561 |
+| End value against the ideal step (`settle_step_error`, own row) | at most 1% | 0.40 / 0.58 / 0.43% | tt / slow / fast, -40 to 85 C | extracted res1 | `settle`, CI run of 8b25561 |
+| Power-down release to DVALID (`wake`) | at most 2 us | 1.470 us | every corner, -40 to 85 C | extracted res1 | `wake`, CI run of 8b25561 |
+| Bias error at DVALID (`wake_bias`) | at most 1% | 0.15 / 0.17 / 0.07% | tt / slow / fast, -40 to 85 C | extracted res1 | `wake`, CI run of 8b25561 |
+| Power-down current (`pd_current`) | at most 5 uA | 0.009 / 0.005 / 0.138 uA | tt / slow / fast | extracted res1 | `pd`, CI run of 8b25561 |
+| OTA differential phase margin (`ota_pm`) | at least 60 deg | 73.7 / 63.8 / 75.2 deg (worst: res2, sampling phase) | tt / slow / fast | schematic with res1's extracted wiring | `ota_loop`, CI run of 8b25561 |
+| OTA common-mode phase margin (`ota_cm_pm`) | at least 45 deg | 87.0 / 85.3 / 89.0 deg | tt / slow / fast | schematic | `ota_loop`, CI run of 8b25561 |
+| OTA gain at the centre (`ota_gain`, own row) | at least 60 dB | 57.8 to 61.6 dB, 6 of 12 under (pending) | every corner at 1.7/1.9 V, -40/85 C | schematic | `ota_ac`, CI run of 8b25561 |
+| OTA gain over +-0.3 V a side (`ota_gain_swing`, own row) | at least 60 dB | 46.1 to 60.1 dB, 11 of 12 under (pending) | every corner at 1.7/1.9 V, -40/85 C | schematic | `ota_ac`, CI run of 8b25561 |
+| First resonator's OTA gain at the centre (`ota1_gain`, own row) | at least 60 dB | 58.9 to 62.8 dB, 3 of 12 under (pending) | every corner at 1.7/1.9 V, -40/85 C | schematic | `ota_ac`, CI run of 8b25561 |
+| First resonator's OTA gain over +-0.3 V a side (`ota1_gain_swing`, own row) | at least 60 dB | 46.4 to 61.2 dB, 9 of 12 under (pending) | every corner at 1.7/1.9 V, -40/85 C | schematic | `ota_ac`, CI run of 8b25561 |
+| Bias start-up (`bias_start`) | 0.99 to 1.01 | 0.9999 to 1.0000 | every corner, -40 to 85 C | schematic | `startup`, CI run of 8b25561 |
+| Second resonator's input and DAC weights (`res2_in_weight`, `res2_dac_weight`, own rows) | 0.48 to 0.52, 0.24 to 0.26 | 0.485 to 0.496, 0.248 to 0.250 | every corner | schematic | `res_coef`, CI run of 8b25561 |
+| Path mismatch, input and DAC ratio (`path_ratio_err`, own row) | at most 0.2% | 0.002 to 0.67%, 8 of 20 over (pending) | tt, 20 samples | schematic | `path_weight`, CI run of 8b25561 |
+| Path mismatch, input weight (`path_in_err`, own row) | at most 0.63% | 0.009 to 0.64%, 1 of 20 over (pending) | tt, 20 samples | schematic | `path_weight`, CI run of 8b25561 |
+| Held charge at a schedule change (`clk_held_charge`, own row) | at most 1 fC | under 0.001 fC | every corner | res2's schematic network, extracted res1 beside it | `clkgen`, CI run of 8b25561 |
+| Lead of the virtual-ground gates (`clk_vg_lead`, own row) | at least 0.15 ns | 0.40 / 0.48 / 0.34 ns | tt / slow / fast | extracted res1 | `clkgen`, CI run of 8b25561 |
+| Dead times p1 to p2 / p2 to p1 (own rows) | at least 0.3 ns | 0.77 / 0.56 ns (worst, fast) | every corner | extracted res1 | `clkgen`, CI run of 8b25561 |
+| Peak SNR in 200 kHz (`peak_snr`) | at least 68 dB | 65.41 / 66.66 / 65.25 dB (pending, out of reach: the ideal loop gives 66.3 dB) | tt / slow / fast | model | `model`, CI run of 8b25561 |
+| IM3, two tones at -12 dBFS (`im3`) | at most -72 dBc | -77.3 / -73.1 / -80.5 dBc | tt / slow / fast | model | `model`, CI run of 8b25561 |
+| Path image, mismatch run (`image`) | at most -50 dBc | -84.1 to -64.0 dBc (also under the -60 dBc stretch) | tt, 20 samples | model | `model_mm`, CI run of 8b25561 |
+| Path image, mean of the first 5 samples (`image_mean`, own row) | at most -50 dBc | -70.4 dBc | tt, 5 samples | model | `model_mm`, CI run of 8b25561 |
+| Path image without mismatch (`image_nominal`, own row) | at most -50 dBc | -66.6 dBc | tt | model | `model`, CI run of 8b25561 |
+| Sequencer bench failures (`seq_bench`) and unknown outputs after reset (`seq_reset`) | 0 | 0 and 0 | | RTL and kit-cell netlist | `seq_tb`, `seq_reset`, CI run of 8b25561 |
+| Sequencer setup / hold slack, slow (`seq_setup_slow`, `seq_hold_slow`) | at least 0 | 9.30 / 0.60 ns | ss, -40 C, 1.60 V Liberty | routed | `seq_flow`, CI run of 8b25561 |
+| Sequencer setup / hold slack, fast (`seq_setup_fast`, `seq_hold_fast`) | at least 0 | 9.77 / 0.16 ns | ff, -40 C, 1.95 V Liberty | routed | `seq_flow`, CI run of 8b25561 |
+| Sequencer router violations (`seq_route`) | 0 | 0 | | routed | `seq_flow`, CI run of 8b25561 |
+| Layout of `res1`: DRC, LVS | 0 errors, match | 0 errors in KLayout and Magic, match | | drawn | `drc` and `lvs` of `signoff run signoff/res1.toml`, CI run of 8b25561 |
+| Area of `res1` (`res1.area_um2`) | | 76647 um2 | | drawn | `signoff run signoff/res1.toml`, CI run of 8b25561 |
 
 The stability figures are per resonator and phase in `ota_loop`'s output. The OTA's gain curve,
 the crossed corners (`make crossings`) and the settling analysis are in `doc/ota.rst`,
