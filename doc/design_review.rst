@@ -59,7 +59,9 @@ named by bench and corner of ``signoff run signoff/tatra.toml`` unless another c
        signoff's time-out.
      - Breaks the CI aim
      - Faults aim at short rows only. The loop deck was timed and its ``minutes`` set from that.
-     - ``loop`` prints its MOSFET count, timepoints and CPU minutes.
+     - ``loop`` prints its MOSFET count, timepoints and CPU minutes; CI prints every bench's
+       runs and minutes (``benches/run_cost.py``). In the CI run of commit 8b25561 the three
+       faults took 328 s and the whole run 79 minutes.
    * - 7
      - An unclipped loop never recovers from a +3 dBFS overload.
      - User-visible, no row
@@ -142,10 +144,12 @@ named by bench and corner of ``signoff run signoff/tatra.toml`` unless another c
        for the sequencer's XSPICE devices. With the larger clock generator of R3-1 the deck at
        trtol 1 no longer ended within 88 CPU minutes a corner, so it now sets trtol back to 7, as
        every other deck runs (201 to 209 timepoints a period); the comparison of both settings on
-       the present circuit is still to be run. ``minutes`` is twice the time measured under load,
+       the present circuit is still to be run. The deck solves with KLU and bypasses idle
+       devices, which halved it. ``minutes`` is at least twice the time measured under load,
        and ``res1``'s extracted fingers are merged.
-     - ``loop`` prints its MOSFETs, timepoints a period and CPU minutes (``doc/clkgen.rst``);
-       ``make loop_tolerance``, not yet run.
+     - ``loop`` prints its MOSFETs, timepoints a period and CPU minutes (``doc/clkgen.rst``):
+       35.9, 36.7 and 34.5 CPU minutes at tt, slow and fast in the CI run of commit 8b25561,
+       against an aim of 20; ``make loop_tolerance``, not yet run.
    * - L5
      - One 256-point record of a chaotic loop cannot be matched by a model that is right only
        on average.
