@@ -70,11 +70,16 @@ Operating conditions
    * - Temperature
      - -40 to 85 C
    * - Clock
-     - 20 MHz
+     - 20 MHz, 50% duty cycle (the only duty cycle simulated; see Clock under Application)
    * - References
      - VREFP 1.3 V, VREFN 0.5 V, VCM 0.9 V, each through at most 10 ohm
    * - Input source impedance
      - 100 ohm a side (as simulated)
+   * - Process
+     - tt, ss and ff transistors across the supply and temperature ranges above, the
+       specification's corners. At the sf corner, -40 C and 1.7 V, the comparator's DAC latches
+       cannot load a 0 over a 1, so the DAC stops following the comparator and the loop cannot
+       work. No bench of the project runs the sf or fs corners.
 
 Results
 -------
@@ -111,6 +116,15 @@ Whole-loop record
    each corner, commit e00d797). Moving from ngspice's default solver to KLU moved the noise
    below the tone from 15.30, 15.22 and 15.05 dB to 13.73, 13.05 and 14.59 dB (tt, slow, fast)
    and the tone by at most 0.01 dB, within the record's spread over phases.
+
+IM3 record
+   The ``im3`` row is one 2^18-point record of the loop model with two -12 dBFS tones at 4.955
+   and 5.005 MHz, each at one fixed starting phase ("Loop model", section Benches). Like the
+   whole-loop record it is chaotic, and the in-band products of a 1-bit loop move with the
+   tones' phases and with parameter changes below the coefficient fit's resolution. The change
+   of solver alone moved the tt figure from -79.09 to -77.33 dBc ("Loop model", section
+   Results). No other tone phases were run, so the distance from each figure to -72 dBc is not
+   a measured margin.
 
 Power-down and wake-up
 ----------------------
@@ -160,11 +174,16 @@ Input drive
    0.5 to 1.3 V, where the input gates stay under 170 ohm at slow.
 
 Clock
-   CLK was simulated at 20 MHz with 0.2 ns edges through 50 ohm and a 50% duty cycle. The
-   phases and their dead times (at least 0.56 ns) are made inside the macro, so the input edges
-   need not be faster than that. The first resonator integrates while CLK is low and takes up
-   to 17.8 ns to settle (slow, -40 C), so CLK low must last at least about 19 ns with the dead
-   times, which allows a duty cycle up to about 62%. Only 50% was simulated.
+   CLK was simulated at 20 MHz with 0.2 ns edges through 50 ohm and a 50% duty cycle, and no
+   other duty cycle was simulated. The phases and their dead times (at least 0.56 ns) are made
+   inside the macro, so the input edges need not be faster than that. The first resonator
+   integrates in the internal phase p2, while CLK is low, and takes up to 17.8 ns to settle
+   (slow, -40 C), counted from the rise of p2. The clock generator delays p2's rise after CLK
+   falls by more than its fall after CLK rises, because p2 waits for the last p1 line to fall,
+   and p2 is therefore shorter than CLK low. At slow, p2 rises 3.9 ns after CLK falls and falls
+   0.6 ns after CLK rises, and it lasts 21.7 of the 25 ns of CLK low (``clkgen`` at slow,
+   ``signoff sim`` at commit f0844b8). A 62% duty cycle would leave p2 about 15.7 ns at slow,
+   which is shorter than the settling time. We recommend keeping the duty cycle at 50%.
 
 Decimation
    DOUT carries the band at fs/4 = 5 MHz. Multiplying the bitstream by (1, 0, -1, 0) for I and

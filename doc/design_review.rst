@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who had only the specification
 and the plan. A second review of the plan later added three cases (R2-1 to R2-3), a review of the first
 transistor landing five more (L1 to L5), and a review of the landing with the drawn first
-resonator and the loop model seven more (R3-1 to R3-7). Each row gives
+resonator and the loop model seven more (R3-1 to R3-7). D1 is a fault outside the
+specification's corners that the datasheet did not state. Each row gives
 the failing case, how bad it is, what we changed, and the test or run that covers it. Runs are
 named by bench and corner of ``signoff run signoff/tatra.toml`` unless another command is given.
 
@@ -223,3 +224,8 @@ named by bench and corner of ``signoff run signoff/tatra.toml`` unless another c
        capacitor fails them; a parameter that no deck measured stops the bench; the settling
        share is applied once, in what the second resonator sees.
      - ``tests/test_model.py``, ``tests/test_bench.py``.
+   * - D1
+     - At sf, -40 C, 1.7 V a DAC latch cannot load a 0 over a 1, and the loop stops.
+     - Outside the specification's corners
+     - The datasheet's operating conditions name the process corners.
+     - None. ``comp_dec`` never loads a 0 over a 1.

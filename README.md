@@ -39,7 +39,7 @@ sample. The datasheet (`doc/datasheet.rst`) has the same rows per corner.
 | Whole loop, noise 4 to 6 MHz below the tone (`loop_noise`, `loop_noise_tt`) | at least 12 dB | 13.73 / 13.05 / 14.59 dB | tt / slow / fast | extracted res1 | `loop`, CI run of 8b25561 |
 | Active power, converting (`power`) | at most 6 mW | 4.69 mW | tt | extracted res1 | `loop`, CI run of 8b25561 |
 | Model against transistors, noise below the tone (`model_agreement_db`) | within 2 dB | 1.86 dB (model 11.87 dB, transistors 13.73 dB) | tt | model and extracted res1 | `model`, `loop`, CI run of 8b25561 |
-| First-integrator settling to 0.1% (`settling`), both configurations | at most 20 ns | 14.87 / 17.77 / 12.28 ns (worst over -40 to 85 C) | tt / slow / fast | extracted res1 | `settle`, CI run of 8b25561 |
+| First-integrator settling to 0.1% from the rise of the internal phase p2 (`settling`), both configurations | at most 20 ns | 14.87 / 17.77 / 12.28 ns (worst over -40 to 85 C) | tt / slow / fast | extracted res1 | `settle`, CI run of 8b25561 |
 | End value against the ideal step (`settle_step_error`, own row) | at most 1% | 0.40 / 0.58 / 0.43% | tt / slow / fast, -40 to 85 C | extracted res1 | `settle`, CI run of 8b25561 |
 | Power-down release to DVALID (`wake`) | at most 2 us | 1.470 us | every corner, -40 to 85 C | extracted res1 | `wake`, CI run of 8b25561 |
 | Bias error at DVALID (`wake_bias`) | at most 1% | 0.15 / 0.17 / 0.07% | tt / slow / fast, -40 to 85 C | extracted res1 | `wake`, CI run of 8b25561 |
@@ -58,7 +58,7 @@ sample. The datasheet (`doc/datasheet.rst`) has the same rows per corner.
 | Lead of the virtual-ground gates (`clk_vg_lead`, own row) | at least 0.15 ns | 0.40 / 0.48 / 0.34 ns | tt / slow / fast | extracted res1 | `clkgen`, CI run of 8b25561 |
 | Dead times p1 to p2 / p2 to p1 (own rows) | at least 0.3 ns | 0.77 / 0.56 ns (worst, fast) | every corner | extracted res1 | `clkgen`, CI run of 8b25561 |
 | Peak SNR in 200 kHz (`peak_snr`) | at least 68 dB | 65.41 / 66.66 / 65.25 dB (pending, out of reach: the ideal loop gives 66.3 dB) | tt / slow / fast | model | `model`, CI run of 8b25561 |
-| IM3, two tones at -12 dBFS (`im3`) | at most -72 dBc | -77.3 / -73.1 / -80.5 dBc | tt / slow / fast | model | `model`, CI run of 8b25561 |
+| IM3, two tones at -12 dBFS at 4.955 and 5.005 MHz, one 2^18-point record at one tone phase (`im3`) | at most -72 dBc | -77.3 / -73.1 / -80.5 dBc | tt / slow / fast | model | `model`, CI run of 8b25561 |
 | Path image, mismatch run (`image`) | at most -50 dBc | -84.1 to -64.0 dBc (also under the -60 dBc stretch) | tt, 20 samples | model | `model_mm`, CI run of 8b25561 |
 | Path image, mean of the first 5 samples (`image_mean`, own row) | at most -50 dBc | -70.4 dBc | tt, 5 samples | model | `model_mm`, CI run of 8b25561 |
 | Path image without mismatch (`image_nominal`, own row) | at most -50 dBc | -66.6 dBc | tt | model | `model`, CI run of 8b25561 |
@@ -76,6 +76,9 @@ the crossed corners (`make crossings`) and the settling analysis are in `doc/ota
 The whole-loop rows come from one 256-point record at a tone phase fixed by a written rule, so
 they scatter by about 2 dB with the phase and with the simulator's last digits. The datasheet's
 results section tells how the phase was chosen and what the deck's solver settings cost.
+The IM3 figure is also one record at one tone phase. It can move with the phase, and it moves
+with changes of the model's parameters below the fit's resolution. It was not run at other
+phases, so its distance to -72 dBc is not a measured margin (datasheet, section Results).
 
 ![Spectrum of the whole loop at tt](doc/loop_spectrum_tt.png)
 
@@ -141,7 +144,7 @@ sequencer's Icarus model and kit-cell netlist (`build/seq/`) and the layout of `
 | INP, INN | input | differential IF input, common mode VCM; 0 dBFS is 0.8 V peak differential |
 | VCM | input | 0.9 V common-mode reference |
 | VREFP, VREFN | input | 1.3 V and 0.5 V DAC references |
-| CLK | input | 20 MHz clock; a period is CLK high (p1) then low (p2) |
+| CLK | input | 20 MHz clock, 50% duty; a period is CLK high (p1) then low (p2) |
 | PD | input | power-down, active high; must be high until the supplies are valid |
 | DOUT | output | bit stream; changes within 10 ns of the rising CLK edge, sample it on the falling edge |
 | DVALID | output | high once DOUT carries converted input, 30 clocks after PD falls |
