@@ -225,7 +225,7 @@ named by bench and corner of ``signoff run signoff/tatra.toml`` unless another c
        share is applied once, in what the second resonator sees.
      - ``tests/test_model.py``, ``tests/test_bench.py``.
    * - D1
-     - At sf, -40 C, 1.7 V a DAC latch cannot load a 0 over a 1, and the loop stops.
-     - Outside the specification's corners
-     - The datasheet's operating conditions name the process corners.
-     - None. ``comp_dec`` never loads a 0 over a 1.
+     - At sf, -40 C, 1.7 V no DAC latch loads 0 over 1, so the loop fails.
+     - Outside specified corners
+     - The datasheet names the process corners.
+     - A ``comp_dec`` copy loading 1 then 0 (commit 05008a6), which the committed bench lacks.

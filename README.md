@@ -76,9 +76,8 @@ the crossed corners (`make crossings`) and the settling analysis are in `doc/ota
 The whole-loop rows come from one 256-point record at a tone phase fixed by a written rule, so
 they scatter by about 2 dB with the phase and with the simulator's last digits. The datasheet's
 results section tells how the phase was chosen and what the deck's solver settings cost.
-The IM3 figure is also one record at one tone phase. It can move with the phase, and it moves
-with changes of the model's parameters below the fit's resolution. It was not run at other
-phases, so its distance to -72 dBc is not a measured margin (datasheet, section Results).
+The IM3 figure is also one record at one tone phase, and no other phases were run, so its
+distance to -72 dBc is not a measured margin (datasheet, section Results).
 
 ![Spectrum of the whole loop at tt](doc/loop_spectrum_tt.png)
 
